@@ -1,0 +1,52 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+NGSPICE ?= ngspice
+YOSYS ?= yosys
+
+export PDK_ROOT
+
+.PHONY: all
+all: logic
+
+# LOGIC
+LOGIC_BUILD := build/logic
+LOGIC_RTL := rtl/trim_sar.sv
+LOGIC_SPICE_FLAGS := --power vsto --ground vss --rename trim_eff=te --top trim_sar \
+	--source $(LOGIC_RTL) --target logic-spice
+
+.PHONY: logic logic-cosim logic-synth logic-spice check-logic-spice test-logic
+
+logic: logic-cosim logic-synth
+
+logic-cosim: $(LOGIC_BUILD)/trim_sar_cosim.so
+
+# vlnggen takes the library name from the first argument ending in .v and
+# otherwise writes a hidden ".so", so the sources are linked under .v names.
+$(LOGIC_BUILD)/trim_sar_cosim.so: $(LOGIC_RTL) rtl/trim_sar_cosim.sv
+	rm -rf $(LOGIC_BUILD)/cosim
+	mkdir -p $(LOGIC_BUILD)/cosim
+	ln -s $(CURDIR)/rtl/trim_sar_cosim.sv $(LOGIC_BUILD)/cosim/trim_sar_cosim.v
+	ln -s $(CURDIR)/$(LOGIC_RTL) $(LOGIC_BUILD)/cosim/trim_sar.v
+	cd $(LOGIC_BUILD)/cosim && $(NGSPICE) vlnggen -- --top-module trim_sar_cosim \
+		trim_sar_cosim.v trim_sar.v
+	mv $(LOGIC_BUILD)/cosim/trim_sar_cosim.so $@
+
+logic-synth: $(LOGIC_BUILD)/trim_sar.syn.v
+
+$(LOGIC_BUILD)/trim_sar.syn.v: $(LOGIC_RTL) logic/synth.tcl
+	mkdir -p $(LOGIC_BUILD)
+	$(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -c logic/synth.tcl
+
+logic-spice: $(LOGIC_BUILD)/trim_sar.syn.v tools/verilog_to_spice.py
+	$(PYTHON) tools/verilog_to_spice.py $< -o netlist/trim_sar.spice $(LOGIC_SPICE_FLAGS)
+
+# Synthesis is rerun here so that a stale build cannot hide a difference.
+check-logic-spice:
+	mkdir -p $(LOGIC_BUILD)
+	$(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -c logic/synth.tcl
+	$(PYTHON) tools/verilog_to_spice.py $(LOGIC_BUILD)/trim_sar.syn.v -o $(LOGIC_BUILD)/trim_sar.spice \
+		$(LOGIC_SPICE_FLAGS)
+	diff -u netlist/trim_sar.spice $(LOGIC_BUILD)/trim_sar.spice
+
+test-logic: $(LOGIC_BUILD)/trim_sar_cosim.so
+	$(PYTHON) tests/run_logic_tests.py

@@ -1,0 +1,41 @@
+.subckt pair vsto vss tap_hi tap_lo casc nbias sa sb cmp
+
+* INPUT PAIR
+* One unit on tap_hi against 27 units on tap_lo at equal L; the built-in offset is nUT ln 27.
+* sa and sb also take the trim currents, below the cascodes, so their drain load stays off fo.
+XMA sa tap_hi cs vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1x, 8 um2: 1.4 mV sigma
+XMB sb tap_lo cs vss sg13_lv_nmos w=54u l=4u ng=27 as=10.6p ad=10.6p ps=66.6u pd=66.6u $ 27x, same unit finger
+
+* TAIL
+* Five N units from the reference, 2.5 nA at typical and at least 2 nA at ss, 0 C, 0.75 V.
+XMT1 cs nbias vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N unit
+XMT2 cs nbias vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N unit
+XMT3 cs nbias vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N unit
+XMT4 cs nbias vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N unit
+XMT5 cs nbias vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N unit
+
+* CASCODES
+* Gates on a divider node two devices above tap_hi, which leaves the pair about 0.1 V of Vds at 0.75 V.
+XMCA md casc sa vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, short: low Vgs
+XMCB fo casc sb vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMCA
+
+* MIRROR
+* Small signal mirror, about 1 nA a side. Its gate load is three 8 um2 devices, a pole of a few us.
+XMPD md md vsto vsto sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode, 1x side
+XMPO fo md vsto vsto sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ output, 27x side
+
+* SECOND STAGE
+* The PMOS copies the mirror diode and the sink is two N units, the mirror current at balance,
+* so cmp switches where the pair balances and fo moves only a few tens of mV.
+XMP2 cmp fo vsto vsto sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of XMPD
+XMN2A cmp nbias vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N unit
+XMN2B cmp nbias vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N unit
+
+* WIRE LOADS (estimates)
+CWS cs vss 3f
+CWA sa vss 4f
+CWB sb vss 4f
+CWM md vss 3f
+CWF fo vss 3f
+CWO cmp vss 4f
+.ends pair
