@@ -14,7 +14,7 @@ let t_end = 0
 let t_late = 0
 let t_last = 0
 
-save v(vrail) v(probe_ramp) v(xdut.xana.xcore.nbias) v(xdut.xana.xcore.xbias.su)
+save v(vrail) v(probe_ramp) v(xdut.xana.nbias) v(xdut.xana.xbias.su)
 .include bench/trim.inc
 
 * RAMP AND HOLD
@@ -35,9 +35,9 @@ let rail_max_mv = 1000*rail_max
 let t_late = t_end - 0.5m
 let t_last = t_end - 1u
 meas tran node_last find v(vsto) at=$&t_last
-meas tran su_last find v(xdut.xana.xcore.xbias.su) at=$&t_last
-meas tran nbias_late find v(xdut.xana.xcore.nbias) at=$&t_late
-meas tran nbias_last find v(xdut.xana.xcore.nbias) at=$&t_last
+meas tran su_last find v(xdut.xana.xbias.su) at=$&t_last
+meas tran nbias_late find v(xdut.xana.nbias) at=$&t_late
+meas tran nbias_last find v(xdut.xana.nbias) at=$&t_last
 let bias_started = (node_last - su_last lt 0.02) and (abs(nbias_last - nbias_late) lt 1m)
 print rail_max_mv bias_started
 .endc
