@@ -1,8 +1,8 @@
 .subckt hanto_analog vsto vss vrail en above trim_mode te4 te3 te2 te1 te0
 XBIAS vsto vss nbias pbias bias
-XHYS vsto vss hys en hysteresis
-XCORE vsto vss nbias pbias hys en cmp trim_mode te4 te3 te2 te1 te0 core
-XOUT vsto vss cmp trim_mode gate en above schmitt
+XHYS vsto vss hys connect hysteresis
+XCORE vsto vss nbias pbias hys connect cmp trim_mode te4 te3 te2 te1 te0 core
+XOUT vsto vss cmp trim_mode gate en above connect nbias schmitt
 XHDR vsto vrail gate header
 
 * WIRE LOADS (estimates, between blocks)
@@ -11,4 +11,5 @@ CWP pbias vss 10f
 CWC cmp vss 5f
 CWG gate vss 20f
 CWE en vss 10f
+CWK connect vss 5f
 .ends hanto_analog
