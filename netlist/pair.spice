@@ -25,9 +25,11 @@ XMPD md md vsto vsto sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 XMPO fo md vsto vsto sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ output, 27x side
 
 * SECOND STAGE
-* The PMOS copies the mirror diode and the sink is two N units, the mirror current at balance,
-* so cmp switches where the pair balances and fo moves only a few tens of mV.
-XMP2 cmp fo vsto vsto sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of XMPD
+* Well above the trip fo parks near vsto, and after the crossing it must come back to the mirror's
+* level before cmp moves. XMP2 keeps XMPD's W/L, so cmp switches where the pair balances at every
+* corner, but at a sixteenth of its area, which leaves fo near 15 fF in place of 46 fF. A short,
+* wide XMP2 switched 85 mV above the mirror's level at ff, 70 C, and the trip moved up by 14 mV.
+XMP2 cmp fo vsto vsto sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L of XMPD, 0.5 um2 gate
 XMN2A cmp nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 XMN2B cmp nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 
