@@ -4,10 +4,4 @@
 XDIV vsto vss tap_hi tap_lo casc hys en divider
 XPAIR vsto vss tap_hi tap_lo casc nbias sa sb cmp pair
 XTRIM vsto vss pbias sa sb te4 te3 te2 te1 te0 trim_mode trim_array
-
-* WIRE LOADS (estimates, between blocks; dropped once the core is drawn)
-CWA sa vss 10f
-CWB sb vss 10f
-CWT tap_lo vss 5f
-CWH tap_hi vss 5f
 .ends core

@@ -34,10 +34,4 @@ XCBL tap_lo vss cap_cmim w=36.93u l=36.93u $ with the pair's gates, the rest
 XCTH vsto tap_hi cap_cmim w=27.1u l=27.1u $ 11/20 of the tap_hi total
 XCEH en tap_hi cap_cmim w=3.85u l=3.85u $ 1/90 of the tap_hi total
 XCBH tap_hi vss cap_cmim w=23.8u l=23.8u $ the rest, with the 1x gate and wires
-
-* WIRE LOADS (estimates)
-CWL tap_lo vss 8f
-CWH tap_hi vss 6f
-CWC casc vss 4f
-CWY hys vss 3f
 .ends divider

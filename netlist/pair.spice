@@ -30,12 +30,4 @@ XMPO fo md vsto vsto sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 XMP2 cmp fo vsto vsto sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of XMPD
 XMN2A cmp nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 XMN2B cmp nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
-
-* WIRE LOADS (estimates)
-CWS cs vss 3f
-CWA sa vss 4f
-CWB sb vss 4f
-CWM md vss 3f
-CWF fo vss 3f
-CWO cmp vss 4f
 .ends pair
