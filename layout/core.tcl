@@ -66,6 +66,19 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+proc via1_at {x y {reach 0.15}} {
+    square via1 $x $y 0.2
+    rect m1 [expr {$x - $reach}] [expr {$y - 0.105}] [expr {$x + $reach}] [expr {$y + 0.105}]
+    rect m2 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+}
+
+# The generator's contact on a narrow finger leaves less metal1 than the minimum area, so a
+# pad is added on the side away from the gate.
+proc contact_pad {x y side} {
+    set centre [expr {$x + 0.1 * $side}]
+    rect m1 [expr {$centre - 0.15}] [expr {$y - 0.15}] [expr {$centre + 0.15}] [expr {$y + 0.15}]
+}
+
 proc vwire {layer x y1 y2} {
     set half [expr {$::wire / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
@@ -83,8 +96,13 @@ array set geometry {}
 
 proc device_cell {type params ring} {
     set proc [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set settings [dict merge {nf 1} $params {viagate 0 topc 1 botc 0 conn_gates 1 doports 1}]
+    set settings [dict merge {nf 1} $params {viagate 0 topc 1 botc 0 doports 1}]
+    dict set settings conn_gates [expr {[dict get $settings nf] > 1}]
     dict set settings guard $ring
+    # A full-width poly contact on a 0.15 um finger sits too close to the drain and source metal.
+    if {[dict get $settings w] < 0.16} { dict set settings polycov 90 }
+    # With a guard ring and no bottom contact the ring's nSD cuts into the gate's pSD enclosure.
+    if {$ring} { dict set settings botc 1 }
     set name [string map {. p} "${proc}_w[dict get $settings w]_l[dict get $settings l]_nf[dict get $settings nf]_g$ring"]
     if {[info exists ::geometry($name)]} { return $name }
 
@@ -115,8 +133,9 @@ proc device_cell {type params ring} {
     select top cell
     set bbox [select bbox]
     select clear
+    set narrow [expr {[dict get $settings w] < 0.45}]
     set ::geometry($name) [dict create x0 $x0 y0 $y0 pitch $pitch nf $nf gate_x $gate_x \
-        gate_y $gate_y ring_y $ring_y bbox $bbox type $type]
+        gate_y $gate_y ring_y $ring_y bbox $bbox type $type narrow $narrow]
     return $name
 }
 
@@ -376,7 +395,7 @@ proc tap_strip {kind x1 x2 y net} {
     rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
     rect m1 [expr {$x1 + 0.05}] [expr {$y - 0.13}] [expr {$x2 - 0.05}] [expr {$y + 0.13}]
     set x [expr {$x1 + 0.4}]
-    square via1 $x $y 0.2
+    via1_at $x $y
     rect m2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
     stub $net $x $y
 }
@@ -411,11 +430,15 @@ proc draw_row {devices y_base} {
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 ? $source : $drain}]
             set cx [expr {$ox + [dict get $shape x0] + $k * $pitch}]
+            if {[dict get $shape narrow]} { contact_pad $cx $cy [expr {$k == 0 ? -1 : 1}] }
             lappend terminals [list $net $cx $cy m2]
         }
         lappend terminals [list $gate [expr {$ox + [dict get $shape gate_x]}] \
             [expr {$oy + [dict get $shape gate_y]}] m1]
         if {$type eq "p"} {
+            # The bottom gate contact of a short ringed device is under the metal1 minimum area.
+            rect m1 [expr {$ox - 0.25}] [expr {$oy - [dict get $shape gate_y] - 0.105}] \
+                [expr {$ox + 0.25}] [expr {$oy - [dict get $shape gate_y] + 0.08}]
             lappend terminals [list $bulk [expr {$ox + [dict get $shape x0] - 0.51}] \
                 [expr {$oy + [dict get $shape ring_y]}] m1]
         }
@@ -453,8 +476,9 @@ proc draw_row {devices y_base} {
     # RISERS
     foreach terminal $terminals {
         lassign $terminal net cx cy layer
-        if {$layer eq "m1"} { square via1 $cx $cy 0.2 }
-        vwire m2 $cx $cy [expr {$track($net) + 0.15}]
+        # A short gate's contact alone is under the metal1 minimum area.
+        if {$layer eq "m1"} { via1_at $cx $cy 0.2 }
+        vwire m2 $cx [expr {$cy - 0.15}] [expr {$track($net) + 0.15}]
         square via2 $cx $track($net) 0.2
     }
 
@@ -468,7 +492,19 @@ proc draw_column {devices gate_net rail y_base} {
     set spine {}
     set type ""
     set right $x
+    set taps {}
+    set count [llength $devices]
+    # Wells must have a tie within 20 um (LU.a), so a tall column gets two more tap strips
+    # around its middle unit, which keeps it symmetric.
+    set tall [expr {$count * $::unit_pitch > 36.0}]
+    set middle [expr {$count / 2}]
+    set index 0
     foreach item $devices {
+        if {$tall && ($index == $middle || $index == $middle + 1)} {
+            lappend taps $y
+            set y [expr {$y + $::unit_pitch}]
+        }
+        incr index
         set type [dict get $item type]
         set cell [device_cell $type [dict get $item size] 0]
         set shape $::geometry($cell)
@@ -482,37 +518,44 @@ proc draw_column {devices gate_net rail y_base} {
         set left_x [expr {$ox + [dict get $shape x0]}]
         set right_x [expr {$left_x + [dict get $shape pitch]}]
         set gy [expr {$oy + [dict get $shape gate_y]}]
+        rect m2 [expr {$left_x - 0.1}] [expr {$cy - 0.4}] [expr {$left_x + 0.1}] [expr {$cy + 0.4}]
+        if {[dict get $shape narrow]} {
+            contact_pad $left_x $cy -1
+            contact_pad $right_x $cy 1
+        }
         stub $drain $left_x $cy
         set ry [expr {$cy + $::riser}]
         vwire m2 $right_x $cy [expr {$ry + 0.15}]
         stub $source $right_x $ry
         if {[dict get $item dummy]} {
             # Dummy gate strapped to its drain on metal1
-            rect m1 [expr {$left_x - 0.15}] [expr {$cy - 0.1}] [expr {$left_x + 0.6}] [expr {$gy + 0.08}]
+            rect m1 [expr {$left_x - 0.15}] [expr {$cy - 0.1}] [expr {$left_x + 0.1 * [dict get $shape pitch]}] [expr {$gy + 0.08}]
         } else {
             lappend spine [list [expr {$ox + [dict get $shape gate_x]}] $gy]
         }
         set y [expr {$y + $::unit_pitch}]
     }
-    set top_y [expr {$y - $::unit_pitch + 1.0}]
+    lappend taps $y
+    set y [expr {$y + $::unit_pitch}]
 
     # GATE SPINE
     set sx [lindex $spine 0 0]
     set ys {}
     foreach point $spine {
-        square via1 [lindex $point 0] [lindex $point 1] 0.2
+        via1_at [lindex $point 0] [lindex $point 1]
         lappend ys [lindex $point 1]
     }
-    set high [expr {$y + 0.2}]
+    set high [expr {$y - 0.4}]
     vwire m2 $sx [expr {[lindex $ys 0] - 0.15}] [expr {$high + 0.15}]
     stub $gate_net $sx $high
 
-    # WELL AND TAP
+    # WELL AND TAPS
+    set kind [expr {$type eq "p" ? "n" : "p"}]
     if {$type eq "p"} {
-        rect nwell [expr {$::x_start - 0.6}] [expr {$y_base - 0.3}] [expr {$right + 0.6}] [expr {$y + 0.2}]
-        tap_strip n [expr {$::x_start + 1.0}] [expr {$right - 1.0}] [expr {$y_base + 0.5}] $rail
-    } else {
-        tap_strip p [expr {$::x_start + 1.0}] [expr {$right - 1.0}] [expr {$y_base + 0.5}] $rail
+        rect nwell [expr {$::x_start - 0.6}] [expr {$y_base - 0.3}] [expr {$right + 0.6}] [expr {$high - 0.3}]
+    }
+    foreach tap [linsert $taps 0 [expr {$y_base + 0.5}]] {
+        tap_strip $kind [expr {$::x_start + 1.0}] [expr {$right - 1.0}] $tap $rail
     }
     return [expr {$high + 0.6 + $::band_gap}]
 }
@@ -547,6 +590,7 @@ proc draw_caps {x y_base} {
 # BUILD
 set y 2.0
 foreach band $bands {
+    puts "band [lindex $band 0] at [q $y]"
     if {[lindex $band 0] eq "row"} {
         set y [draw_row [lindex $band 1] $y]
     } else {
