@@ -50,6 +50,14 @@ FATAL_PATTERNS = (
 )
 
 
+# BLOCKS
+# The deck instantiates hanto_analog. A block that $SIGNOFF_NETLIST lacks is included from
+# netlist/, and so are the blocks below it; one that the netlist holds brings its own.
+TOP_BLOCK = "hanto_analog"
+BLOCK_FOLDER = "netlist"
+KIT_PREFIXES = ("sg13_", "sg13g2_", "cap_cmim", "cap_rfcmim", "rsil", "rppd", "rhigh", "npn13g2")
+
+
 class BenchError(Exception):
     pass
 
@@ -81,6 +89,108 @@ def parse_code(text, what):
     if value != int(value) or not 0 <= value < CODES:
         raise BenchError(f"{what} is not a code: {text!r}")
     return int(value)
+
+
+# BLOCKS
+
+def subckt_names(path, seen=None):
+    """Names of the subcircuits that a netlist defines, following its .include lines."""
+    seen = set() if seen is None else seen
+    path = os.path.abspath(path)
+    if path in seen:
+        return set()
+    seen.add(path)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read netlist {path}: {error.strerror}")
+    names = set()
+    open_name = None
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        where = f"{path}:{number}"
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise BenchError(f"{where}: .subckt without a name")
+            if open_name is not None:
+                raise BenchError(f"{where}: .subckt {words[1]} inside {open_name}")
+            name = words[1].lower()
+            if name in names:
+                raise BenchError(f"{where}: {name} is defined twice")
+            open_name = name
+            names.add(name)
+        elif keyword == ".ends":
+            if open_name is None:
+                raise BenchError(f"{where}: .ends without .subckt")
+            open_name = None
+        elif keyword in (".include", ".inc"):
+            if len(words) < 2:
+                raise BenchError(f"{where}: .include without a file")
+            target = words[1].strip("'\"")
+            if not os.path.isabs(target):
+                target = os.path.join(os.path.dirname(path), target)
+            for name in subckt_names(target, seen):
+                if name in names:
+                    raise BenchError(f"{where}: {name} is defined twice")
+                names.add(name)
+    if open_name is not None:
+        raise BenchError(f"{path}: .subckt {open_name} has no .ends")
+    return names
+
+
+def instantiated_blocks(path):
+    """Subcircuit names of the X lines in a block file, in order."""
+    statements = []
+    with open(path) as handle:
+        for line in handle:
+            line = re.split(r"\s[$;]", line.rstrip("\n"), maxsplit=1)[0]
+            if line.startswith("+") and statements:
+                statements[-1] += " " + line[1:]
+            elif line.strip() and not line.startswith("*"):
+                statements.append(line)
+    blocks = []
+    for statement in statements:
+        words = statement.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if not nodes:
+            raise BenchError(f"{path}: instance without a subcircuit: {statement.strip()}")
+        name = nodes[-1].lower()
+        if name not in blocks:
+            blocks.append(name)
+    return blocks
+
+
+def block_includes(netlist, root, top=TOP_BLOCK):
+    """Files of the blocks under top that the netlist lacks, each after the blocks it uses."""
+    present = subckt_names(netlist)
+    files = []
+    visiting = []
+
+    def need(name):
+        if name in present or name in visiting:
+            return
+        path = os.path.join(root, BLOCK_FOLDER, name + ".spice")
+        if path in files:
+            return
+        if not os.path.isfile(path):
+            raise BenchError(f"block {name} is neither in {netlist} nor in {BLOCK_FOLDER}/")
+        if name not in subckt_names(path):
+            raise BenchError(f"{path} does not define {name}")
+        visiting.append(name)
+        for child in instantiated_blocks(path):
+            if not child.startswith(KIT_PREFIXES):
+                need(child)
+        visiting.pop()
+        files.append(path)
+
+    need(top)
+    return files
 
 
 # DECK
@@ -124,7 +234,7 @@ def fill(template, values):
     return text
 
 
-def deck_text(template, root, settings, held):
+def deck_text(template, root, settings, held, blocks):
     mode_time = RISE_S + ENTRY_HOLD_S
     first_edge = mode_time + WAIT_S
     last_edge = clock_edges(first_edge)[-1]
@@ -133,6 +243,7 @@ def deck_text(template, root, settings, held):
     values = {
         "HEADER": settings["SIGNOFF_HEADER"],
         "NETLIST": settings["SIGNOFF_NETLIST"],
+        "BLOCKS": "\n".join(f".include {path}" for path in blocks),
         "ROOT": root,
         "COSIM": os.path.join(root, "build", "logic", "trim_sar_cosim.so"),
         "RISE": seconds(RISE_S),
@@ -356,12 +467,13 @@ def main(argv=None):
         with open(template_path) as handle:
             template = handle.read()
 
+        blocks = block_includes(settings["SIGNOFF_NETLIST"], root)
         workdir = settings["SIGNOFF_DIR"]
         os.makedirs(workdir, exist_ok=True)
         shutil.copy(os.path.join(root, "tests", "cases", ".spiceinit"), os.path.join(workdir, ".spiceinit"))
         deck = os.path.join(workdir, "search.sp")
         with open(deck, "w") as handle:
-            handle.write(deck_text(template, root, settings, options.held))
+            handle.write(deck_text(template, root, settings, options.held, blocks))
 
         result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=workdir, capture_output=True, text=True)
         text = result.stdout + result.stderr

@@ -1,8 +1,7 @@
 HANTO production trim search through d_cosim, then the rising trip at the result and its neighbours
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/netlist/core.spice
-.include @ROOT@/netlist/hanto_analog.spice
+@BLOCKS@
 * The default chgtol of 1e-14 C exceeds the charge on most nodes of this circuit, which left their
 * truncation error unchecked: trips moved by up to 3 mV with the step limit, and Schmitt transitions
 * stopped with 'timestep too small'.
