@@ -208,8 +208,9 @@ class Deck(unittest.TestCase):
 
     def test_every_field_is_filled(self):
         for held in (False, True):
-            text = search.deck_text(self.template(), ROOT, self.SETTINGS, held)
+            text = search.deck_text(self.template(), ROOT, self.SETTINGS, held, ["/blocks/core.spice"])
             self.assertNotIn("@", text)
+            self.assertIn(".include /blocks/core.spice", text)
             self.assertIn(f"let held = {int(held)}", text)
             self.assertIn("let search_temp = " + ("27" if held else "70"), text)
             self.assertIn("let row_temp = 70", text)
@@ -230,6 +231,78 @@ class Deck(unittest.TestCase):
     def test_unfilled_field_fails(self):
         with self.assertRaises(search.BenchError):
             search.fill("tran @STEP@ @STOP@", {"STEP": "1u"})
+
+
+LEAVES = ("divider", "pair", "trim_array", "bias", "hysteresis", "schmitt", "header")
+
+
+class Blocks(unittest.TestCase):
+    def netlist(self, folder, text):
+        path = os.path.join(folder, "cells.spice")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def leaves(self):
+        text = ""
+        for name in LEAVES:
+            with open(os.path.join(ROOT, "netlist", name + ".spice")) as handle:
+                text += handle.read() + "\n"
+        return text
+
+    def included(self, files):
+        return [os.path.basename(path) for path in files]
+
+    def test_leaves_take_core_and_top(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = self.netlist(folder, self.leaves())
+            files = search.block_includes(netlist, ROOT)
+        self.assertEqual(self.included(files), ["core.spice", "hanto_analog.spice"])
+
+    def test_extracted_core_takes_the_rest(self):
+        text = ("* core, extracted\n.subckt core vsto vss nbias pbias hys en cmp trim_mode te4 te3 te2 te1 te0\n"
+                "X0 vsto pbias sa vsto sg13_lv_pmos w=0.15u l=48u\n.ends\n")
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = self.netlist(folder, text)
+            files = self.included(search.block_includes(netlist, ROOT))
+        self.assertEqual(sorted(files), sorted(["bias.spice", "hysteresis.spice", "schmitt.spice",
+                                                "header.spice", "hanto_analog.spice"]))
+        self.assertEqual(files[-1], "hanto_analog.spice")
+        for name in ("core.spice", "divider.spice", "pair.spice", "trim_array.spice"):
+            self.assertNotIn(name, files)
+
+    def test_included_file_counts(self):
+        with tempfile.TemporaryDirectory() as folder:
+            inner = os.path.join(folder, "inner.spice")
+            with open(inner, "w") as handle:
+                handle.write(self.leaves())
+            netlist = self.netlist(folder, ".include inner.spice\n")
+            files = search.block_includes(netlist, ROOT)
+        self.assertEqual(self.included(files), ["core.spice", "hanto_analog.spice"])
+
+    def test_garbled_netlist_fails(self):
+        for text in (".subckt\n.ends\n", ".subckt core a b\nX1 a b sg13_lv_nmos\n",
+                     ".ends\n", ".subckt core a\n.subckt pair b\n.ends\n.ends\n",
+                     ".subckt core a\n.ends\n.SUBCKT CORE a\n.ends\n", ".include\n"):
+            with self.subTest(text=text):
+                with tempfile.TemporaryDirectory() as folder:
+                    netlist = self.netlist(folder, text)
+                    with self.assertRaises(search.BenchError):
+                        search.block_includes(netlist, ROOT)
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(search.BenchError):
+            search.block_includes("/nonexistent/cells.spice", ROOT)
+
+    def test_block_found_nowhere_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            os.mkdir(os.path.join(folder, "netlist"))
+            with open(os.path.join(folder, "netlist", "hanto_analog.spice"), "w") as handle:
+                handle.write(".subckt hanto_analog vsto vss\nXCORE vsto vss core\n.ends hanto_analog\n")
+            netlist = self.netlist(folder, "")
+            with self.assertRaises(search.BenchError) as caught:
+                search.block_includes(netlist, folder)
+        self.assertIn("core", str(caught.exception))
 
 
 class Command(unittest.TestCase):
