@@ -2,6 +2,8 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 NGSPICE ?= ngspice
 YOSYS ?= yosys
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PDK_ROOT
 
@@ -50,6 +52,25 @@ check-logic-spice:
 
 test-logic: $(LOGIC_BUILD)/trim_sar_cosim.so
 	$(PYTHON) tests/run_logic_tests.py
+
+# LAYOUT
+# Magic keeps reading commands after a failed script, so the build checks that the GDS is new.
+LAYOUT_BUILD := build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+
+layout:
+	rm -rf $(LAYOUT_BUILD)
+	mkdir -p $(LAYOUT_BUILD)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 \
+		|| { cat $(LAYOUT_BUILD)/magic.log; exit 1; }
+	@if grep -q "^Error" $(LAYOUT_BUILD)/magic.log || ! test -s $(LAYOUT_BUILD)/core.gds; then \
+		cat $(LAYOUT_BUILD)/magic.log; echo "layout: layout/core.tcl failed, see $(LAYOUT_BUILD)/magic.log" >&2; exit 1; fi
+	@grep "core size" $(LAYOUT_BUILD)/magic.log
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) tools/plot_layout.py $(LAYOUT_BUILD)/core.gds -o doc/core_layout.png
 
 # TESTS
 .PHONY: test test-search test-bench clean
