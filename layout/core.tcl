@@ -6,7 +6,6 @@ set input_fingers  27
 set tail_unit      {w 0.15 l 64}      ;# XMT1 to XMT5
 set tail_units     5
 set divider_unit   {w 9 l 0.5 nf 8}   ;# XD1 to XD20, w=72u ng=8
-set divider_count  20
 set trim_unit      {w 0.15 l 48}      ;# every P unit of the trim array
 set trim_groups    {u4 16 u3 8 u2 4 u1 2 u0 1}
 set switch_size    {w 0.5 l 0.5}
@@ -23,9 +22,10 @@ set stage_row {
     XMN2B n 0.15 64 1 {cmp nbias vss  vss}
 }
 
-# Divider nodes with names; node k is the source of XDk and the drain of XD(k+1).
+# Divider nodes with names; node k is the source of XDk and the drain of XD(k+1), and the
+# last node is vsto. The placement runs from left to right, with the tap devices in the middle
+# and the lower and upper stacks interleaved.
 set divider_nodes {0 vss 9 tap_lo 11 tap_hi 13 casc 18 hys 20 vsto}
-# Placement from left to right: the tap devices in the middle, the lower and upper stacks interleaved.
 set divider_order {1 20 3 18 5 16 7 14 9 10 11 12 13 8 15 6 17 4 19 2}
 
 # MIM capacitors: name, w, l, top plate, bottom plate.
@@ -203,6 +203,12 @@ proc divider_node {index} {
 }
 
 proc divider_row {} {
+    set count [lindex $::divider_nodes end-1]
+    set expected {}
+    for {set index 1} {$index <= $count} {incr index} { lappend expected $index }
+    if {[lsort -integer $::divider_order] ne $expected} {
+        error "divider_order must hold each of XD1 to XD$count once"
+    }
     set row [list [device DUMC p $::divider_unit {vsto vsto vsto vsto} 1]]
     foreach index $::divider_order {
         set drain [divider_node [expr {$index - 1}]]
@@ -263,15 +269,6 @@ proc trim_column {} {
         set best -1
         set best_share -1.0
         set index 0
-        foreach units $pending {
-            set total [expr {[llength $units] + 0.0}]
-            if {[llength $units] > 0} {
-                set share [expr {[llength $units] / ($total + 0.0)}]
-            }
-            incr index
-        }
-        set best -1
-        set index 0
         foreach units $pending original $groups {
             set left [llength $units]
             set total [expr {[llength $original] - ([llength $original] % 2)}]
@@ -304,6 +301,9 @@ proc trim_column {} {
         lappend column [device $name p $::trim_unit [list $drain pbias $source vsto]]
     }
     lappend column [device DUMF p $::trim_unit {vsto vsto vsto vsto} 1]
+    set names {}
+    foreach item $column { lappend names [dict get $item name] }
+    puts "trim column, bottom to top: $names"
     return $column
 }
 
@@ -379,7 +379,6 @@ units microns
 cellname create core
 load core
 
-set cursor 2.0
 set x_start [q $bank_right]
 
 proc tap_strip {kind x1 x2 y net} {

@@ -74,6 +74,8 @@ On a fresh machine of this kind (ngspice 45, Verilator, Yosys, Icarus and the IH
 |---|---|
 | `make cycle` | builds the logic, runs the power-good cycle at typical and writes `build/cycle.png` |
 | `make test` | the project's own tests: the netlist generator, the d_cosim search against a behavioural comparator, the kit cells at transistor level, the search bench's measurement code |
+| `make layout` | draws the core (pair, divider and trim array) with Magic into `build/layout/core.mag` and `core.gds` |
+| `make layout-png` | draws the core and redraws its picture, `doc/core_layout.png` |
 
 `make bench-NAME CORNER=typ` runs one bench at one corner while designing (NAME is one of cycle,
 trips, untrimmed, trimsweep, fall, powerup, iq, header, search, held). `.ci/run` is what CI runs:
@@ -96,7 +98,8 @@ not built yet.
 | `rtl/` | the trim search in SystemVerilog and its d_cosim wrapper |
 | `logic/` | the Yosys synthesis script |
 | `bench/` | ngspice decks, the search bench and the block benches used while designing |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `tools/` | the netlist generator and the plot script |
+| `layout/` | the Magic script that draws the core |
+| `signoff/` | the locked limits, the configurations (`hanto.toml` for the schematic, `core.toml` for the drawn core) and the pending list |
+| `tools/` | the netlist generator and the plot scripts |
 | `tests/` | the project's own tests; test inputs in `tests/cases/` |
 | `doc/` | design notes and the design review |
