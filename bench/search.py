@@ -22,6 +22,7 @@ CLOCK_PERIOD_S = 5e-3
 CLOCK_EDGE_S = 10e-9
 CLOCK_EDGES = 5
 STEP_S = 50e-6
+RERUN_STEP_S = 5e-6
 SETTLE_WINDOW_S = 20e-3
 
 # TRIP READS
@@ -37,9 +38,11 @@ STEP_GUESS_V = 0.008
 MAX_ATTEMPTS = 4
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FATAL_PATTERNS = (
+ABORT_PATTERNS = (
     r"timestep too small",
     r"simulation\(s\) aborted",
+)
+FATAL_PATTERNS = ABORT_PATTERNS + (
     r"\bfailed!",
     r"^error",
     r"fatal",
@@ -255,6 +258,7 @@ def deck_text(template, root, settings, held, blocks):
         "SEARCH_TEMP": f"{search_temp:g}",
         "ROW_TEMP": f"{settings['SIGNOFF_TEMP']:g}",
         "STEP": seconds(STEP_S),
+        "RERUN_STEP": seconds(RERUN_STEP_S),
         "SEARCH_STOP": seconds(search_stop),
         "SEARCH_END": seconds(search_stop - 1e-6),
         "ENTRY_TIME": seconds(mode_time - 10e-6),
@@ -280,10 +284,22 @@ def deck_text(template, root, settings, held, blocks):
 # LOG
 
 def check_log(text):
-    for line in text.splitlines():
+    """Fails on any simulator error but an aborted read attempt that the deck reran; returns
+    the number of reruns."""
+    lines = text.splitlines()
+    reruns = sum(1 for line in lines if line.startswith("attempt aborted "))
+    aborts = {pattern: 0 for pattern in ABORT_PATTERNS}
+    for line in lines:
         for pattern in FATAL_PATTERNS:
             if re.search(pattern, line.strip(), re.IGNORECASE):
-                raise BenchError(f"ngspice: {line.strip()}")
+                if pattern not in aborts:
+                    raise BenchError(f"ngspice: {line.strip()}")
+                aborts[pattern] += 1
+                if aborts[pattern] > reruns:
+                    raise BenchError(f"ngspice: {line.strip()}")
+    if any(line.startswith("rerun aborted ") for line in lines):
+        raise BenchError("a read attempt stopped again when rerun with the step limited")
+    return reruns
 
 
 def fields(line, keys):
@@ -422,7 +438,7 @@ def expected_temperatures(reads, temperature, held):
 
 
 def figures_from_log(text, temperature, held, node_v):
-    check_log(text)
+    reruns = check_log(text)
     if "reads finished" not in text:
         raise BenchError("the deck stopped before its reads finished")
     search = parse_search(text)
@@ -437,6 +453,7 @@ def figures_from_log(text, temperature, held, node_v):
     figures += [
         ("entry_enable", search["entry"]),
         ("settle_drift_uv", settle_drift_uv(search["tap"], search["drift"], node_v)),
+        ("reruns", reruns),
         ("wait_ms", WAIT_S * 1e3),
         ("clock_period_ms", CLOCK_PERIOD_S * 1e3),
     ]

@@ -160,6 +160,20 @@ while index lt @MAX_READS@
     reset
     option temp=$&read_temp
     tran @STEP@ $&stop
+    let reached = time[length(time) - 1]
+    * An attempt that stops with 'timestep too small' is run once more with the step limited, and
+    * the log marks it so that the bench can match the rerun to the failure.
+    if reached lt stop - 1u
+      echo "attempt aborted code $&read_code at $&reached"
+      reset
+      option temp=$&read_temp
+      tran @STEP@ $&stop 0 @RERUN_STEP@
+      let reached = time[length(time) - 1]
+      if reached lt stop - 1u
+        echo "rerun aborted code $&read_code at $&reached"
+        break
+      end
+    end
     let stop_before = stop - 1u
     meas tran read_end find time at=$&stop_before
     let en_excess = v(en) - 0.5*v(vsto)

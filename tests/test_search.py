@@ -198,6 +198,41 @@ class BrokenResults(unittest.TestCase):
                     search.figures_from_log(good + line + "\n", 27.0, False, 1.0)
 
 
+class Reruns(unittest.TestCase):
+    ABORT = ["doAnalyses: TRAN:  Timestep too small; time = 0.128581, timestep = 6.25e-17: cause unrecorded.",
+             "tran simulation(s) aborted"]
+
+    def log(self, markers, aborts, extra=()):
+        text = normal_log([(13, 1.00139), (12, 0.99620)])
+        lines = [f"attempt aborted code 12 at 0.12858{index}" for index in range(markers)]
+        return text + "\n".join(lines + self.ABORT * aborts + list(extra)) + "\n"
+
+    def test_rerun_attempt_is_counted(self):
+        figures = dict(search.figures_from_log(self.log(1, 1), 27.0, False, 1.0))
+        self.assertEqual(figures["reruns"], 1)
+        self.assertAlmostEqual(figures["rise_trip_v"], 1.00139)
+
+    def test_clean_log_has_no_reruns(self):
+        figures = dict(search.figures_from_log(self.log(0, 0), 27.0, False, 1.0))
+        self.assertEqual(figures["reruns"], 0)
+
+    def test_abort_without_rerun_fails(self):
+        for markers, aborts in ((0, 1), (1, 2)):
+            with self.subTest(markers=markers, aborts=aborts):
+                with self.assertRaises(search.BenchError):
+                    search.figures_from_log(self.log(markers, aborts), 27.0, False, 1.0)
+
+    def test_failed_rerun_fails(self):
+        text = self.log(1, 1, ["rerun aborted code 12 at 0.1286"])
+        with self.assertRaises(search.BenchError):
+            search.figures_from_log(text, 27.0, False, 1.0)
+
+    def test_other_errors_still_fail(self):
+        text = self.log(1, 1, ["Error: measure  read_end  find(AT) : out of interval"])
+        with self.assertRaises(search.BenchError):
+            search.figures_from_log(text, 27.0, False, 1.0)
+
+
 class Deck(unittest.TestCase):
     SETTINGS = {"SIGNOFF_HEADER": "/header.spice", "SIGNOFF_NETLIST": "/cells.spice",
                 "SIGNOFF_TEMP": 70.0, "SIGNOFF_VTEST": 1.0}
