@@ -174,3 +174,79 @@ the solver or the sweep step was. The study therefore takes only currents and he
 and reads each trip as the mean of the two crossings of a 2 mV/ms triangle.
 
 The study script has no tests of its own yet; it is a design aid and gates nothing.
+
+Core layout
+-----------
+
+The core (pair, divider and trim array) is drawn by ``layout/core.tcl``, one Magic script that
+places the kit's device generators and wires them; ``make layout`` writes
+``build/layout/core.mag`` and ``core.gds``, and ``signoff/core.toml`` checks the cell and runs
+trimmed_rise_trip_extracted on its extraction. The reference and the hysteresis switch stay
+schematic beside it in ``hanto_analog``. The sizes sit in a table at the top of the script, so a
+new width, length or unit count is one line.
+
+.. image:: core_layout.png
+
+The cell is built from bands stacked upwards, right of a bank of Metal4 trunks that carries every
+port and every net shared between bands:
+
+- Trim column: the 33 P units of the trim array (0.15/48 um), one above the other, with a dummy at
+  each end and nwell ties at the bottom, around the middle unit and at the top. Each group (16, 8,
+  4, 2 and 1 units, and the series pair of the half unit) takes pairs of slots mirrored about the
+  middle unit, the group with the largest share still to place going next, so every group has its
+  centroid at the middle. The single unit of bit 0 is the middle unit.
+- Tail column: XMT1 to XMT5 (0.15/64 um) between two dummies.
+- Switch row: the steering switches and the code inverters of the trim array.
+- Input row: 13 fingers of XMB, XMA, 14 fingers of XMB, with a dummy at each end. One row of 27
+  equal fingers cannot be symmetric about a 28th, so the centroid of XMB sits half a finger pitch
+  (2.8 um) to the right of XMA.
+- Stage row: the cascodes, the mirror and the second stage of the pair, in the order of the
+  script's table, so that a new second stage only changes the table.
+- Divider row: XD1 to XD20, each in its own nwell with its body on its source, XD10 and XD11 in
+  the middle and the lower and upper stacks interleaved about them, with a dummy at each end.
+- The five MIM capacitors are stacked over the two columns, on Metal5 and TopMetal1.
+
+Rows route on Metal3 tracks in a channel above the row, reached by Metal2 risers from every
+terminal; columns leave on Metal3 stubs to the trunks. Dummies are tied to the rail of their row
+(vss for NMOS, vsto for PMOS), so LVS drops them as shorted devices.
+
+Points that an experienced reader would not expect:
+
+- The kit's cmim generator limits a side to 30 um, but XCTL (38.7 um) and XCBL (36.93 um) are
+  larger. The kit's rules limit a single MIM only by area (MIM.g, 5625 um2, in the maximal deck),
+  so the script calls the generator's drawing routine directly and keeps the netlist's sizes.
+- The generator's 0.15 um fingers break M1.b and M1.d as drawn. The script shortens their poly
+  contact to 90 % of the gate and adds Metal1 pads on the side of each contact away from the
+  gate. A guard ring with no bottom gate contact cuts into the PMOS gate's pSD enclosure (pSD.i),
+  so ringed devices get both contacts.
+- LU.a asks for an nwell tie within 20 um of every P+ diffusion, which the 49 um trim column
+  meets only with the extra ties around its middle.
+- The drawn blocks have no wire-load capacitors in their netlists any more; the extraction
+  supplies them.
+
+Figures of ``signoff run signoff/core.toml`` (extracted core, capacitance only, typ with 16
+mismatch samples for the row):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or figure
+     - Result
+   * - KLayout DRC (kit deck, no density or antenna rules)
+     - no violation
+   * - LVS (netgen)
+     - 96 devices and 13 ports match
+   * - Cell size
+     - 258.0 by 146.7 um (37841 um2)
+   * - Wiring capacitance
+     - 2078 fF
+   * - trimmed_rise_trip_extracted (0.985 to 1.015 V)
+     - 0.9951 to 1.0081 V, mean 1.0038 V, codes 9 to 19
+
+The whole cell is wider than it needs to be: the divider row sets the width and leaves the area
+right of the columns empty, so two divider rows would save about a third of the area.
+
+In two of the 16 samples, three of the 35 trip-read transients stopped with 'timestep too
+small' as the Schmitt stage switched, as described above. The search bench now reruns such a
+read once with the step limited to 5 us and prints the number of reruns as ``reruns``. All three
+reruns finished, and a second stop, or a stop in the search itself, still voids the run.
