@@ -589,7 +589,6 @@ proc draw_caps {x y_base} {
 # BUILD
 set y 2.0
 foreach band $bands {
-    puts "band [lindex $band 0] at [q $y]"
     if {[lindex $band 0] eq "row"} {
         set y [draw_row [lindex $band 1] $y]
     } else {
