@@ -1,8 +1,7 @@
 HANTO production trim search through d_cosim, then the rising trip at the result and its neighbours
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/netlist/core.spice
-.include @ROOT@/netlist/hanto_analog.spice
+@BLOCKS@
 * The default chgtol of 1e-14 C exceeds the charge on most nodes of this circuit, which left their
 * truncation error unchecked: trips moved by up to 3 mV with the step limit, and Schmitt transitions
 * stopped with 'timestep too small'.
@@ -161,6 +160,20 @@ while index lt @MAX_READS@
     reset
     option temp=$&read_temp
     tran @STEP@ $&stop
+    let reached = time[length(time) - 1]
+    * An attempt that stops with 'timestep too small' is run once more with the step limited, and
+    * the log marks it so that the bench can match the rerun to the failure.
+    if reached lt stop - 1u
+      echo "attempt aborted code $&read_code at $&reached"
+      reset
+      option temp=$&read_temp
+      tran @STEP@ $&stop 0 @RERUN_STEP@
+      let reached = time[length(time) - 1]
+      if reached lt stop - 1u
+        echo "rerun aborted code $&read_code at $&reached"
+        break
+      end
+    end
     let stop_before = stop - 1u
     meas tran read_end find time at=$&stop_before
     let en_excess = v(en) - 0.5*v(vsto)

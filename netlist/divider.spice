@@ -38,10 +38,4 @@ XCBL tap_lo vss cap_cmim w=38.55u l=38.55u $ the rest, with the pair's gates
 XCTH vsto tap_hi cap_cmim w=27.1u l=27.1u $ 0.55 of the tap_hi total
 XCEH en tap_hi cap_cmim w=4.36u l=4.36u $ 1.4% of the tap_hi total
 XCBH tap_hi vss cap_cmim w=23.71u l=23.71u $ the rest, with the 1x gate and wires
-
-* WIRE LOADS (estimates)
-CWL tap_lo vss 8f
-CWH tap_hi vss 6f
-CWC casc vss 4f
-CWY hys vss 3f
 .ends divider

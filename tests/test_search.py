@@ -198,6 +198,41 @@ class BrokenResults(unittest.TestCase):
                     search.figures_from_log(good + line + "\n", 27.0, False, 1.0)
 
 
+class Reruns(unittest.TestCase):
+    ABORT = ["doAnalyses: TRAN:  Timestep too small; time = 0.128581, timestep = 6.25e-17: cause unrecorded.",
+             "tran simulation(s) aborted"]
+
+    def log(self, markers, aborts, extra=()):
+        text = normal_log([(13, 1.00139), (12, 0.99620)])
+        lines = [f"attempt aborted code 12 at 0.12858{index}" for index in range(markers)]
+        return text + "\n".join(lines + self.ABORT * aborts + list(extra)) + "\n"
+
+    def test_rerun_attempt_is_counted(self):
+        figures = dict(search.figures_from_log(self.log(1, 1), 27.0, False, 1.0))
+        self.assertEqual(figures["reruns"], 1)
+        self.assertAlmostEqual(figures["rise_trip_v"], 1.00139)
+
+    def test_clean_log_has_no_reruns(self):
+        figures = dict(search.figures_from_log(self.log(0, 0), 27.0, False, 1.0))
+        self.assertEqual(figures["reruns"], 0)
+
+    def test_abort_without_rerun_fails(self):
+        for markers, aborts in ((0, 1), (1, 2)):
+            with self.subTest(markers=markers, aborts=aborts):
+                with self.assertRaises(search.BenchError):
+                    search.figures_from_log(self.log(markers, aborts), 27.0, False, 1.0)
+
+    def test_failed_rerun_fails(self):
+        text = self.log(1, 1, ["rerun aborted code 12 at 0.1286"])
+        with self.assertRaises(search.BenchError):
+            search.figures_from_log(text, 27.0, False, 1.0)
+
+    def test_other_errors_still_fail(self):
+        text = self.log(1, 1, ["Error: measure  read_end  find(AT) : out of interval"])
+        with self.assertRaises(search.BenchError):
+            search.figures_from_log(text, 27.0, False, 1.0)
+
+
 class Deck(unittest.TestCase):
     SETTINGS = {"SIGNOFF_HEADER": "/header.spice", "SIGNOFF_NETLIST": "/cells.spice",
                 "SIGNOFF_TEMP": 70.0, "SIGNOFF_VTEST": 1.0}
@@ -208,8 +243,9 @@ class Deck(unittest.TestCase):
 
     def test_every_field_is_filled(self):
         for held in (False, True):
-            text = search.deck_text(self.template(), ROOT, self.SETTINGS, held)
+            text = search.deck_text(self.template(), ROOT, self.SETTINGS, held, ["/blocks/core.spice"])
             self.assertNotIn("@", text)
+            self.assertIn(".include /blocks/core.spice", text)
             self.assertIn(f"let held = {int(held)}", text)
             self.assertIn("let search_temp = " + ("27" if held else "70"), text)
             self.assertIn("let row_temp = 70", text)
@@ -230,6 +266,78 @@ class Deck(unittest.TestCase):
     def test_unfilled_field_fails(self):
         with self.assertRaises(search.BenchError):
             search.fill("tran @STEP@ @STOP@", {"STEP": "1u"})
+
+
+LEAVES = ("divider", "pair", "trim_array", "bias", "hysteresis", "schmitt", "header")
+
+
+class Blocks(unittest.TestCase):
+    def netlist(self, folder, text):
+        path = os.path.join(folder, "cells.spice")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def leaves(self):
+        text = ""
+        for name in LEAVES:
+            with open(os.path.join(ROOT, "netlist", name + ".spice")) as handle:
+                text += handle.read() + "\n"
+        return text
+
+    def included(self, files):
+        return [os.path.basename(path) for path in files]
+
+    def test_leaves_take_core_and_top(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = self.netlist(folder, self.leaves())
+            files = search.block_includes(netlist, ROOT)
+        self.assertEqual(self.included(files), ["core.spice", "hanto_analog.spice"])
+
+    def test_extracted_core_takes_the_rest(self):
+        text = ("* core, extracted\n.subckt core vsto vss nbias pbias hys en cmp trim_mode te4 te3 te2 te1 te0\n"
+                "X0 vsto pbias sa vsto sg13_lv_pmos w=0.15u l=48u\n.ends\n")
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = self.netlist(folder, text)
+            files = self.included(search.block_includes(netlist, ROOT))
+        self.assertEqual(sorted(files), sorted(["bias.spice", "hysteresis.spice", "schmitt.spice",
+                                                "header.spice", "hanto_analog.spice"]))
+        self.assertEqual(files[-1], "hanto_analog.spice")
+        for name in ("core.spice", "divider.spice", "pair.spice", "trim_array.spice"):
+            self.assertNotIn(name, files)
+
+    def test_included_file_counts(self):
+        with tempfile.TemporaryDirectory() as folder:
+            inner = os.path.join(folder, "inner.spice")
+            with open(inner, "w") as handle:
+                handle.write(self.leaves())
+            netlist = self.netlist(folder, ".include inner.spice\n")
+            files = search.block_includes(netlist, ROOT)
+        self.assertEqual(self.included(files), ["core.spice", "hanto_analog.spice"])
+
+    def test_garbled_netlist_fails(self):
+        for text in (".subckt\n.ends\n", ".subckt core a b\nX1 a b sg13_lv_nmos\n",
+                     ".ends\n", ".subckt core a\n.subckt pair b\n.ends\n.ends\n",
+                     ".subckt core a\n.ends\n.SUBCKT CORE a\n.ends\n", ".include\n"):
+            with self.subTest(text=text):
+                with tempfile.TemporaryDirectory() as folder:
+                    netlist = self.netlist(folder, text)
+                    with self.assertRaises(search.BenchError):
+                        search.block_includes(netlist, ROOT)
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(search.BenchError):
+            search.block_includes("/nonexistent/cells.spice", ROOT)
+
+    def test_block_found_nowhere_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            os.mkdir(os.path.join(folder, "netlist"))
+            with open(os.path.join(folder, "netlist", "hanto_analog.spice"), "w") as handle:
+                handle.write(".subckt hanto_analog vsto vss\nXCORE vsto vss core\n.ends hanto_analog\n")
+            netlist = self.netlist(folder, "")
+            with self.assertRaises(search.BenchError) as caught:
+                search.block_includes(netlist, folder)
+        self.assertIn("core", str(caught.exception))
 
 
 class Command(unittest.TestCase):
