@@ -100,3 +100,9 @@ cycle: $(LOGIC_BUILD)/trim_sar_cosim.so
 	signoff sim signoff/hanto.toml cycle --corner typ
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plot_cycle.py build/signoff/hanto.sim.cycle/spec/cycle/typ -o build/cycle.png
+
+# CROSSINGS
+# Process against temperature, supply and passives, outside the locked corners; CI does not run it.
+.PHONY: crossings
+crossings: layout
+	signoff run crossings/crossings.toml

@@ -71,11 +71,72 @@ followed, and the charge for it came mostly through the 27x device, which pulled
 output down by about 40 mV. The comparator read "below" for a moment, the header opened again and
 the rail chattered.
 
-We now couple en into tap_hi only, through a cmim of 1.1% of that tap's capacitance. The tap
-difference still steps by the hysteresis within nanoseconds, the common mode moves by only about
-5 mV, and the differential capacitive ratio equals the DC one in both hysteresis states (0.100
-with en low, 0.111 with en high), so a fast ramp still divides correctly. The no_chatter row
-covers this at every corner.
+We now couple en into tap_hi only. The first sizes of the tap capacitors assumed about 1 pF of
+transistor load on tap_lo, and a 100 kHz AC run of the core (tt, 27 C, 0.95 V, reference included)
+later showed that the taps divided a fast ramp at 0.060 of the node with en low and 0.073 with en
+high, against 0.100 and 0.111 static. The real loads are about 340 fF on tap_lo and 50 fF on
+tap_hi, read by refitting the AC ratio with the top capacitors scaled by 1.2. With the capacitors
+sized on those loads, the AC ratios are 0.098 and 0.114 at tt, 0.098 and 0.115 at ss (0 C, cap
+wcs) and 0.100 and 0.117 at ff (70 C, cap bcs). The en capacitor is 1.4% of the tap_hi total,
+0.3% more than the hysteresis needs, so a fast fall crosses a few millivolts early rather than
+late. Once drawn, the ratios have to be read again on the extracted core.
+
+Leaking hysteresis switch at ff, 70 C
+-------------------------------------
+
+At the fast corner the trips bench read 9.4 mV of hysteresis. The thin-oxide switch across the
+top two divider devices (1/0.13 um) passes 0.89 nA at zero gate drive at ff and 70 C (an
+operating point of the device alone, 0.1 V across it), which we first took for the cause, since
+the divider carries nanoamps. A thick-oxide sg13_hv_pmos (1/0.45 um) passes 4.5 pA there and is
+still 56 kOhm on at ss, 0 C and 0.9 V, and it replaced the thin one. The hysteresis stayed at
+9.4 mV, so the leak was not the cause, although the switch is kept.
+
+Chatter from the rail's first charge
+------------------------------------
+
+The true cause was in the order of events at the rising trip. The header connects the 1 nF rail
+and its load, and the node dips by about 10 mV within nanoseconds. The hysteresis came from en,
+which the Schmitt stage derives from the header gate, so it arrived after the dip. At ff and
+70 C the comparator followed the dip within 0.6 us, en fell and rose again, and the cycle bench
+counted 6 edges. Waveforms of the trips bench at tt showed the same race once the first-stage
+output had been made faster: cmp was still near the Schmitt stage's lower threshold when the dip
+pushed it back by about 50 mV.
+
+Two changes fixed it:
+
+- The hysteresis switch and the en coupling capacitor are driven from connect, the Schmitt
+  stage's own output, which moves before the header gate.
+- The header gate is pulled down through six N units (about 3 nA), so the header opens over 10
+  to 20 us and the dip arrives after the comparator has taken the hysteresis. Turn-off is still
+  a hard pull-up, so the fall response is unchanged. Nothing pulls the gate down before the
+  reference has started, which also holds en low at power-up: powerup_enable at slow and 10 V/ms
+  fell from 0.154 V to 0.029 V (``signoff sim`` powerup, slow, schematic).
+
+Fall response
+-------------
+
+The fall response is timed from the node's crossing of the static falling threshold to the
+header gate reaching 100 mV of the node, on a -1 V/ms ramp from 1.2 V. The first cut read 73 us
+at typ, 231 us at slow and 112 us at fast. We made three attempts, each measured with
+``signoff sim`` on the schematic:
+
+1. Tap capacitors sized on the measured tap loads (see above). Slow fell to 62 us and typ to
+   40 us, because the tap difference now follows a fast fall at 0.114 of the node, not 0.073.
+2. The second-stage PMOS cut from 2/4 um to 0.5/1 um (same W/L as the mirror diode), which
+   takes about 30 fF off the first-stage output fo. Typ fell to 26 us and fast is 14 us; slow
+   read 44 us.
+3. The fall bench held the node for 20 ms before each measurement, meant as five tap time
+   constants, but at ss and 0 C the divider carries only 30 to 50 pA and the taps settle with
+   time constants of 15 to 37 ms. Holding 200 ms removed a settling error of 3.6 mV in the
+   reference threshold. Slow then read 48.8 us, typ 27.9 us and fast 14.2 us.
+
+A timed run at slow (strap 25) shows where the time goes: the tap difference reaches the pair's
+balance about 8 us before the node crosses the static threshold, fo reaches its switching level
+40 us after the crossing, and cmp and the gate follow 9 us later. After the crossing, the pair's
+differential current grows only linearly, at gm times the tap slope (about 35 nS times
+114 V/s), and fo must fall through the mirror diode's gate voltage (0.29 V at ss, 0 C) with about
+16 fF on it, which takes about 45 us by itself. Halving it needs either a much smaller swing at a
+high-impedance node or a larger tail current, so the row stays open at slow.
 
 Timestep failures at the Schmitt stage's edge
 ---------------------------------------------
@@ -212,7 +273,7 @@ terminal; columns leave on Metal3 stubs to the trunks. Dummies are tied to the r
 
 Points that an experienced reader would not expect:
 
-- The kit's cmim generator limits a side to 30 um, but XCTL (38.7 um) and XCBL (36.93 um) are
+- The kit's cmim generator limits a side to 30 um, but XCTL (37.08 um) and XCBL (38.55 um) are
   larger. The kit's rules limit a single MIM only by area (MIM.g, 5625 um2, in the maximal deck),
   so the script calls the generator's drawing routine directly and keeps the netlist's sizes.
 - The generator's 0.15 um fingers break M1.b and M1.d as drawn. The script shortens their poly

@@ -18,7 +18,7 @@ set stage_row {
     XMN2A n 0.15 64 1 {cmp nbias vss  vss}
     XMPD  p 2    4  1 {md  md    vsto vsto}
     XMPO  p 2    4  1 {fo  md    vsto vsto}
-    XMP2  p 2    4  1 {cmp fo    vsto vsto}
+    XMP2  p 0.5  1  1 {cmp fo    vsto vsto}
     XMN2B n 0.15 64 1 {cmp nbias vss  vss}
 }
 
@@ -30,11 +30,11 @@ set divider_order {1 20 3 18 5 16 7 14 9 10 11 12 13 8 15 6 17 4 19 2}
 
 # MIM capacitors: name, w, l, top plate, bottom plate.
 set mim_caps {
-    XCTL 38.7  38.7  vsto tap_lo
-    XCBL 36.93 36.93 tap_lo vss
-    XCTH 27.1  27.1  vsto tap_hi
-    XCEH 3.85  3.85  en tap_hi
-    XCBH 23.8  23.8  tap_hi vss
+    XCTL 37.08 37.08 vsto tap_lo
+    XCBL 38.55 38.55 tap_lo vss
+    XCTH 27.33 27.33 vsto tap_hi
+    XCEH 4.2   4.2   en tap_hi
+    XCBH 23.47 23.47 tap_hi vss
 }
 
 set ports {vsto vss nbias pbias hys en cmp trim_mode te4 te3 te2 te1 te0}

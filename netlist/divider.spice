@@ -24,18 +24,19 @@ XD20 n19 n19 vsto vsto sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u
 
 * RAMP COMPENSATION
 * Each tap divides a fast ramp in the stack's ratio: top plate to vsto, bottom plates to vss.
-* Sizes count the tap's own load, read from a 100 kHz AC run of the core (tt, 27 C, 0.95 V): about
-* 340 fF on tap_lo (mostly the 27x gate) and 50 fF on tap_hi. Ratios read there are 0.45 and 0.55
-* with en low, as the stack divides. en couples into tap_hi alone, by 1.4% of that tap's total, so
-* the tap difference steps by the hysteresis the moment en moves. That is 0.3% more than the
-* hysteresis needs, so with en high a fast fall reads 0.114 of the node against 0.111 static and
-* crosses about 8 mV early from 1.2 V, which keeps any residual error on the early side.
+* Sizes count the tap's own load, read from 100 kHz AC runs of the core with the reference (0.95 V):
+* about 340 fF on tap_lo (mostly the 27x gate) and 50 fF on tap_hi in the schematic, and 35 fF
+* more on tap_hi once drawn. The extracted core divides a fast ramp at 0.45 and 0.55 with en low,
+* as the stack does. en couples into tap_hi alone, by 1.3% of that tap's total, so the tap
+* difference steps by the hysteresis the moment en moves. That is a little more than the
+* hysteresis needs, so with en high a fast fall reads 0.115 of the node against 0.111 static and
+* crosses about 10 mV early from 1.2 V, which keeps any residual error on the early side.
 * A cap from en onto tap_lo as well moved both taps by about 50 mV at once, and the charge for the
 * pair's tail through the 27x side made the comparator read below the trip for a moment, so the
 * header chattered.
 XCTL vsto tap_lo cap_cmim w=37.08u l=37.08u $ 0.45 of the tap_lo total
 XCBL tap_lo vss cap_cmim w=38.55u l=38.55u $ the rest, with the pair's gates
-XCTH vsto tap_hi cap_cmim w=27.1u l=27.1u $ 0.55 of the tap_hi total
-XCEH en tap_hi cap_cmim w=4.36u l=4.36u $ 1.4% of the tap_hi total
-XCBH tap_hi vss cap_cmim w=23.71u l=23.71u $ the rest, with the 1x gate and wires
+XCTH vsto tap_hi cap_cmim w=27.33u l=27.33u $ 0.55 of the tap_hi total
+XCEH en tap_hi cap_cmim w=4.2u l=4.2u $ 1.3% of the tap_hi total
+XCBH tap_hi vss cap_cmim w=23.47u l=23.47u $ the rest, with the 1x gate and wires
 .ends divider

@@ -29,17 +29,16 @@ XMP7 gate connect vsto vsto sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 XMN7 gate connect starve vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch of the starved pull-down
 
 * SLOW TURN-ON
-* Six N units pull the header gate down at about 3 nA, so the header opens over 10 to 20 us. The
-* rail's first charge then dips the node slowly, after the hysteresis from connect has reached the
+* XMS pulls the header gate down at 2 to 5 nA, so the header opens over 10 to 20 us. The rail's
+* first charge then dips the node slowly, after the hysteresis from connect has reached the
 * comparator. With a hard pull-down the dip came within nanoseconds, moved cmp back through the
 * Schmitt stage before the hysteresis took effect, and en chattered at ff, 70 C. Until the reference
 * has started nothing pulls the gate down, so the header stays off at power-up. Turn-off stays fast.
-XMS1 starve nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
-XMS2 starve nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
-XMS3 starve nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
-XMS4 starve nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
-XMS5 starve nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
-XMS6 starve nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
+* Six N units did the same, but they put 300 fF on nbias, and with them the reference stopped
+* ngspice with 'timestep too small' in two trim trials at ss, 0 C. One short device loads it less.
+XMS starve nbias vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 um2 on nbias, 2.8 nA at tt
+
+* ENABLE
 XMP8 en gate vsto vsto sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, low leakage, still charges 1 pF in under 1 us
 XMN8 en gate vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds en low while the node rises
 
