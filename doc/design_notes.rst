@@ -138,6 +138,53 @@ differential current grows only linearly, at gm times the tap slope (about 35 nS
 16 fF on it, which takes about 45 us by itself. Halving it needs either a much smaller swing at a
 high-impedance node or a larger tail current, so the row stays open at slow.
 
+Trim step over process
+----------------------
+
+The first sign-off run read the largest step as 10.54 mV at slow and 9.71 mV at fast, against
+9 mV. The slow figure came from sweeps that chattered. Once the chatter was cured, the trimsweep
+bench (27 C, schematic, ``signoff sim``) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean step, codes 0 to 15 (mV)
+     - Mean step, codes 16 to 31 (mV)
+     - Largest step (mV)
+     - MSB step, 15 to 16 (mV)
+   * - typ
+     - 7.81
+     - 8.23
+     - 8.93 (30 to 31)
+     - 7.02
+   * - slow
+     - 7.88
+     - 7.74
+     - 8.53 (30 to 31)
+     - 7.34
+   * - fast
+     - 8.20
+     - 8.44
+     - 9.91 (30 to 31)
+     - 5.64
+
+The unit-to-tail ratio holds within 1% at every corner and at node levels from 0.88 to 1.14 V
+(operating points of the core with the reference, 150 times the P unit over the five-unit
+tail: 0.984 to 0.991). Two other effects set the largest step at fast:
+
+- Binary weighting. Every transition that moves bit 0 alone is the largest of its
+  neighbourhood, and each larger group gives a smaller step when it switches: 8.2 mV for bit 1,
+  7.3 to 7.65 mV for bit 2, 6.9 to 7.0 mV for bit 3 and 5.64 mV for bit 4 at fast, against about
+  8.6 mV for bit 0. A group of n units acts like about 0.98 n units relative to the single unit
+  at fast, 0.99 n at typ and n at slow. The cause is not found yet; the unit currents read
+  equal in the operating points.
+- Curvature. The steps grow with the code by 6% at typ and 16% at fast from code 0 to code 31,
+  where the weak-inversion law of the pair alone would make them shrink by about 5%.
+
+Scaling every unit down by 10% would bring fast under 9 mV but take the range above code 16 at
+typ to 110 mV, on the limit, so the row stays open until the weighting is understood.
+
 Timestep failures at the Schmitt stage's edge
 ---------------------------------------------
 

@@ -82,21 +82,24 @@ stand in signoff/pending with their figures.
        135 us.
      - blocker
      - Trim units on the reference's static bias, steered into the pair's drains below the
-       cascodes; the signal mirror is two small devices.
+       cascodes; the signal mirror is two small devices. The fall at slow is still open for
+       another reason (row 15).
      - fall_response at slow
    * - 11
      - Header turn-on: the rail load pulls the node down while the hysteresis arrives only
        through the tap time constant, so the header chatters.
      - major
-     - en couples into the taps through cmim. The first cut coupled both taps, and a run showed
-       that this makes the chatter worse (see row 18); en now couples into tap_hi only.
+     - The hysteresis (switch and coupling capacitor) is driven from connect, ahead of the header
+       gate, and the header opens over 10 to 20 us through a starved pull-down, so the rail's first
+       charge arrives after the hysteresis (see row 20). en couples into tap_hi only (row 18).
      - no_chatter at every corner
    * - 12
      - Fall bench started before the hysteresis had settled: the gate could move before the timed
        crossing and pass with a negative delay.
      - major
-     - The node is held at the top level for 20 ms after en rises, the -1 V/ms ramp starts
-       there, and a negative delay fails the row.
+     - The node is held above the falling threshold and at the top level for five tap time
+       constants each (200 ms below 10 C, where the divider carries 30 to 50 pA, 40 ms
+       elsewhere), the -1 V/ms ramp starts at the top level, and a negative delay fails the row.
      - fall_response
    * - 13
      - Comparator polarity: with the 1x device on the output side the sense is inverted, and one
@@ -108,34 +111,41 @@ stand in signoff/pending with their figures.
    * - 14
      - The trimmed-trip row judged schematics only, so a wiring fault in the drawn core would pass.
      - major
-     - Not built yet: a kind analog configuration for the drawn core runs the search on 16
-       samples with the core extracted. Listed as pending.
-     - trimmed_rise_trip_extracted (pending)
+     - signoff/core.toml runs the search on 16 mismatch samples with the drawn core extracted,
+       and signoff/hanto.toml judges every row with the core extracted. A planted fault that
+       swaps the taps in the layout script fails LVS.
+     - trimmed_rise_trip_extracted; every row of signoff/hanto.toml
    * - 15
      - Fall from 1.2 V: the first-stage output parks near vsto above the trip and needs 60 to
        85 us to travel back to its switching level.
      - blocker
-     - Open in this cut: the swing of the first-stage output is not limited yet.
+     - Partly fixed: the second-stage PMOS is a sixteenth of the mirror's area, which took about
+       30 fF off the first-stage output in the schematic. The swing itself is not limited, and
+       at slow fo still needs about 40 us to reach its switching level; open, with its figures
+       in signoff/pending.
      - fall_response at typical and slow
    * - 16
      - Fast fall at slow with wcs capacitors: the ramp-compensation ratio left out the pair's
        gates and wiring on the taps, delaying the crossing by about 43 us.
      - blocker
-     - The tap capacitors count the gates and wires on each tap; the residual is placed so that
-       the falling crossing comes early.
+     - The tap capacitors are sized on loads read from 100 kHz AC runs of the core (schematic,
+       then extracted): the taps divided a fast ramp at 0.060 and 0.073 of the node before,
+       and 0.099 to 0.100 (en low) and 0.114 to 0.115 (en high) on the extracted core at every
+       corner. The residual leads by about 10 mV on a fall from 1.2 V.
      - fall_response at every corner
    * - 17
      - Search at slow with a 1 kHz clock: half a step moves the first-stage output back from the
        rail in about a period, so the code can land two off.
      - major
-     - Open in this cut, with 15.
+     - Open with 15: the swing is not limited. The search bench's clock and search_code at slow
+       are read in every sign-off run.
      - search_code at slow
    * - 18
      - Header turn-on at typical, trim trial at code 8: en coupled into both taps moved them by
        about 50 mV at once, and the charge for the pair's tail through the 27x side pulled the
        first-stage output down by about 40 mV, so the header opened again (found in simulation).
      - major
-     - en couples into tap_hi alone, by 1/90 of its capacitance; the differential ratio still
+     - en couples into tap_hi alone, by 1.3% of its capacitance, so the differential ratio
        follows the hysteresis state.
      - no_chatter at every corner
    * - 19
@@ -145,3 +155,21 @@ stand in signoff/pending with their figures.
      - chgtol 1e-18 C in every deck and a 5 us step limit on every transient (see the design
        notes).
      - every bench; a run that stops fails its rows
+   * - 20
+     - Rising trip at ff, 70 C: the rail's first charge dipped the node by 10 mV within
+       nanoseconds, before the hysteresis from en arrived, and en chattered (6 edges). A
+       thin-oxide hysteresis switch also leaks 0.9 nA there (found in simulation).
+     - major
+     - Hysteresis from connect, starved header turn-on, thick-oxide switch (see the design notes).
+       The cycle bench then read 2 edges at fast.
+     - no_chatter and hysteresis at every corner; the planted fault
+       inverted_hysteresis_switch fails the hysteresis row
+   * - 21
+     - Fall and trips at ss, 0 C: the divider carries only 30 to 50 pA, so the taps settle with
+       time constants of up to 37 ms, and a bench that waits 20 ms reads a threshold that is
+       millivolts off (found in simulation).
+     - major
+     - The fall bench holds five time constants at each temperature. The tap time constants
+       belong in the datasheet; the trips bench still waits its original time, which is within
+       the hysteresis row's margin.
+     - fall_response; hysteresis

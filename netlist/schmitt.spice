@@ -34,8 +34,7 @@ XMN7 gate connect starve vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 * comparator. With a hard pull-down the dip came within nanoseconds, moved cmp back through the
 * Schmitt stage before the hysteresis took effect, and en chattered at ff, 70 C. Until the reference
 * has started nothing pulls the gate down, so the header stays off at power-up. Turn-off stays fast.
-* Six N units did the same, but they put 300 fF on nbias, and with them the reference stopped
-* ngspice with 'timestep too small' in two trim trials at ss, 0 C. One short device loads it less.
+* One short device keeps the load on nbias near 20 fF, where six N units put 300 fF on it.
 XMS starve nbias vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 um2 on nbias, 2.8 nA at tt
 
 * ENABLE
