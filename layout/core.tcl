@@ -5,7 +5,7 @@ set input_unit     {w 2 l 4}          ;# XMA, and each finger of XMB (w=54u ng=2
 set input_fingers  27
 set tail_unit      {w 0.15 l 64}      ;# XMT1 to XMT5
 set tail_units     5
-set divider_unit   {w 9 l 0.5 nf 8}   ;# XD1 to XD20, w=72u ng=8
+set divider_unit   {w 36 l 0.5 nf 2}  ;# XD1 to XD20, w=72u ng=2
 set trim_unit      {w 0.15 l 48}      ;# every P unit of the trim array
 set trim_groups    {u4 16 u3 8 u2 4 u1 2 u0 1}
 set switch_size    {w 0.5 l 0.5}

@@ -1,26 +1,26 @@
 .subckt divider vsto vss tap_hi tap_lo casc hys en
 
 * STACK
-XD1 vss vss n1 n1 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ W/L 144: about 1.5 nA at 1.0 V, typical
-XD2 n1 n1 n2 n2 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ each body on its own source, so all 20 drop the same
-XD3 n2 n2 n3 n3 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ L 0.5u: 36 um2, 0.37 mV sigma
-XD4 n3 n3 n4 n4 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD3
-XD5 n4 n4 n5 n5 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD3
-XD6 n5 n5 n6 n6 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD3
-XD7 n6 n6 n7 n7 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD3
-XD8 n7 n7 n8 n8 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD3
-XD9 n8 n8 tap_lo tap_lo sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD3
-XD10 tap_lo tap_lo n10 n10 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ taps span two of 20 devices (gain 1/10)
-XD11 n10 n10 tap_hi tap_hi sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD10
-XD12 tap_hi tap_hi n12 n12 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD10
-XD13 n12 n12 casc casc sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ top of this device feeds the pair's cascode gates
-XD14 casc casc n14 n14 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD13
-XD15 n14 n14 n15 n15 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD13
-XD16 n15 n15 n16 n16 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD13
-XD17 n16 n16 n17 n17 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD13
-XD18 n17 n17 hys hys sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ same as XD13
-XD19 hys hys n19 n19 sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ shorted by the hysteresis switch while en is high
-XD20 n19 n19 vsto vsto sg13_lv_pmos w=72u l=0.5u ng=8 as=16.4p ad=13.7p ps=93.6u pd=75u $ shorted by the hysteresis switch while en is high
+XD1 vss vss n1 n1 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ W/L 144: about 1.5 nA at 1.0 V, typical
+XD2 n1 n1 n2 n2 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ each body on its own source, so all 20 drop the same
+XD3 n2 n2 n3 n3 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ L 0.5u: 36 um2, 0.37 mV sigma
+XD4 n3 n3 n4 n4 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD3
+XD5 n4 n4 n5 n5 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD3
+XD6 n5 n5 n6 n6 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD3
+XD7 n6 n6 n7 n7 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD3
+XD8 n7 n7 n8 n8 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD3
+XD9 n8 n8 tap_lo tap_lo sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD3
+XD10 tap_lo tap_lo n10 n10 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ taps span two of 20 devices (gain 1/10)
+XD11 n10 n10 tap_hi tap_hi sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD10
+XD12 tap_hi tap_hi n12 n12 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD10
+XD13 n12 n12 casc casc sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ top of this device feeds the pair's cascode gates
+XD14 casc casc n14 n14 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD13
+XD15 n14 n14 n15 n15 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD13
+XD16 n15 n15 n16 n16 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD13
+XD17 n16 n16 n17 n17 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD13
+XD18 n17 n17 hys hys sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD13
+XD19 hys hys n19 n19 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ shorted by the hysteresis switch while en is high
+XD20 n19 n19 vsto vsto sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ shorted by the hysteresis switch while en is high
 
 * RAMP COMPENSATION
 * Each tap divides a fast ramp in the stack's ratio: top plate to vsto, bottom plates to vss.
