@@ -12,13 +12,15 @@ set switch_size    {w 0.5 l 0.5}
 set inverter_size  {w 0.3 l 0.5}
 
 # Load and second stage of the pair, one row: name, type, w, l, fingers, drain gate source bulk.
+# The cascodes sit next to the trunk bank and the mirror next to them, so md and fo only join
+# neighbouring devices, and XMN2A starts at the drain of XMP2.
 set stage_row {
     XMCA  n 4    1  1 {md  casc  sa   vss}
     XMCB  n 4    1  1 {fo  casc  sb   vss}
-    XMN2A n 0.15 64 1 {cmp nbias vss  vss}
     XMPD  p 2    4  1 {md  md    vsto vsto}
     XMPO  p 2    4  1 {fo  md    vsto vsto}
     XMP2  p 0.5  1  1 {cmp fo    vsto vsto}
+    XMN2A n 0.15 64 1 {cmp nbias vss  vss}
     XMN2B n 0.15 64 1 {cmp nbias vss  vss}
 }
 
@@ -38,6 +40,8 @@ set mim_caps {
 }
 
 set ports {vsto vss nbias pbias hys en cmp trim_mode te4 te3 te2 te1 te0}
+set row_ports {cmp XMP2}              ;# port, device whose drain carries its label
+set spaced_trunks {cs sa sb}          ;# a spare trunk slot to the left of each
 
 # RULES AND PITCHES
 set track_pitch   0.5
@@ -317,13 +321,16 @@ proc tail_column {} {
 }
 
 # PLAN
+# A row's track order runs from the devices upwards, with "-" for a spare track and "*" for the
+# row's other nets in name order. The pair's nodes take the ends of a channel or have spare
+# tracks beside them, which keeps them off each other.
 set bands [list \
     [list column [trim_column] pbias vsto] \
     [list column [tail_column] nbias vss] \
-    [list row [trim_row]] \
-    [list row [input_row]] \
-    [list row [stage_row]] \
-    [list row [divider_row]] \
+    [list row [trim_row] {sa - * - sb}] \
+    [list row [input_row] {cs - sa - vss tap_lo tap_hi - sb}] \
+    [list row [stage_row] {md - fo - cmp - *}] \
+    [list row [divider_row] {*}] \
 ]
 
 array set band_count {}
@@ -341,7 +348,15 @@ foreach {name w l top bottom} $mim_caps {
     incr band_count($bottom) 2
 }
 set trunks {}
-foreach net $ports { lappend trunks $net }
+foreach net $ports {
+    if {[dict exists $row_ports $net]} {
+        if {[info exists band_count($net)] && $band_count($net) > 1} {
+            error "port $net is used by more than one band, so it needs a trunk"
+        }
+        continue
+    }
+    lappend trunks $net
+}
 foreach net [lsort [array names band_count]] {
     if {$band_count($net) > 1 && [lsearch $trunks $net] < 0} { lappend trunks $net }
 }
@@ -350,6 +365,7 @@ array set trunk_low {}
 array set trunk_high {}
 set index 0
 foreach net $trunks {
+    if {[lsearch -exact $spaced_trunks $net] >= 0} { incr index }
     set trunk_x($net) [q [expr {1.0 + $index * $trunk_pitch}]]
     incr index
 }
@@ -399,7 +415,7 @@ proc tap_strip {kind x1 x2 y net} {
     stub $net $x $y
 }
 
-proc draw_row {devices y_base} {
+proc draw_row {devices y_base order} {
     set x $::x_start
     set terminals {}
     set top $y_base
@@ -426,6 +442,9 @@ proc draw_row {devices y_base} {
         set nf [dict get $shape nf]
         set pitch [dict get $shape pitch]
         set cy [expr {$oy + [dict get $shape y0]}]
+        if {[dict exists $::row_ports $drain] && [dict get $::row_ports $drain] eq [dict get $item name]} {
+            set label_x($drain) [expr {$ox + [dict get $shape x0]}]
+        }
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 ? $source : $drain}]
             set cx [expr {$ox + [dict get $shape x0] + $k * $pitch}]
@@ -448,11 +467,26 @@ proc draw_row {devices y_base} {
     set nets {}
     foreach terminal $terminals { lappend nets [lindex $terminal 0] }
     set nets [lsort -unique $nets]
+    set rest {}
+    foreach net $nets {
+        if {[lsearch -exact $order $net] < 0} { lappend rest $net }
+    }
+    set slots {}
+    foreach entry $order {
+        if {$entry eq "*"} {
+            set slots [concat $slots $rest]
+        } elseif {$entry eq "-" || [lsearch -exact $nets $entry] >= 0} {
+            lappend slots $entry
+        }
+    }
+    if {[lsearch -exact $order "*"] < 0 && [llength $rest] > 0} {
+        error "row track order $order leaves out $rest"
+    }
     set channel [expr {$top + $::row_gap}]
     array set track {}
     set index 0
-    foreach net $nets {
-        set track($net) [q [expr {$channel + $index * $::track_pitch}]]
+    foreach net $slots {
+        if {$net ne "-"} { set track($net) [q [expr {$channel + $index * $::track_pitch}]] }
         incr index
     }
     foreach net $nets {
@@ -470,6 +504,9 @@ proc draw_row {devices y_base} {
             set from [expr {[lindex $xs 0] - 0.15}]
         }
         hwire m3 $y $from [expr {[lindex $xs end] + 0.15}]
+        if {[info exists label_x($net)]} {
+            set ::port_at($net) [list $label_x($net) $y]
+        }
     }
 
     # RISERS
@@ -482,7 +519,7 @@ proc draw_row {devices y_base} {
     }
 
     if {$has_n} { tap_strip p $::x_start $right [expr {$y_base - 1.0}] vss }
-    return [expr {$channel + [llength $nets] * $::track_pitch + $::band_gap}]
+    return [expr {$channel + [llength $slots] * $::track_pitch + $::band_gap}]
 }
 
 proc draw_column {devices gate_net rail y_base} {
@@ -590,7 +627,7 @@ proc draw_caps {x y_base} {
 set y 2.0
 foreach band $bands {
     if {[lindex $band 0] eq "row"} {
-        set y [draw_row [lindex $band 1] $y]
+        set y [draw_row [lindex $band 1] $y [lindex $band 2]]
     } else {
         set y [draw_column [lindex $band 1] [lindex $band 2] [lindex $band 3] $y]
     }
@@ -609,6 +646,15 @@ foreach net $trunks {
 }
 set order 1
 foreach net $ports {
+    if {[dict exists $row_ports $net]} {
+        if {![info exists port_at($net)]} { error "port $net found no label point in its row" }
+        lassign $port_at($net) x y
+        rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        label $net c m3
+        port make $order
+        incr order
+        continue
+    }
     set x $trunk_x($net)
     set high [expr {max($trunk_high($net) + 0.15, $band_top, $cap_top)}]
     rect m4 [expr {$x - 0.1}] [expr {$high - 0.4}] [expr {$x + 0.1}] [expr {$high}]
