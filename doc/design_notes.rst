@@ -249,7 +249,7 @@ new width, length or unit count is one line.
 .. image:: core_layout.png
 
 The cell is built from bands stacked upwards, right of a bank of Metal4 trunks that carries every
-port and every net shared between bands:
+port but cmp and every net shared between bands:
 
 - Trim column: the 33 P units of the trim array (0.15/48 um), one above the other, with a dummy at
   each end and nwell ties at the bottom, around the middle unit and at the top. Each group (16, 8,
@@ -261,15 +261,30 @@ port and every net shared between bands:
 - Input row: 13 fingers of XMB, XMA, 14 fingers of XMB, with a dummy at each end. One row of 27
   equal fingers cannot be symmetric about a 28th, so the centroid of XMB sits half a finger pitch
   (2.8 um) to the right of XMA.
-- Stage row: the cascodes, the mirror and the second stage of the pair, in the order of the
-  script's table, so that a new second stage only changes the table.
-- Divider row: XD1 to XD20, each in its own nwell with its body on its source, XD10 and XD11 in
-  the middle and the lower and upper stacks interleaved about them, with a dummy at each end.
-- The five MIM capacitors are stacked over the two columns, on Metal5 and TopMetal1.
+- Stage row: XMCA, XMCB, XMPD, XMPO, XMP2, XMN2A and XMN2B, in the order of the script's table.
+  The cascodes sit next to the trunk bank and the mirror beside them, so md and fo only join
+  neighbouring devices. XMN2A starts at the drain of XMP2, and cmp runs over it to the drain of
+  XMN2B. The cmp port is labelled on its track at the drain of XMP2 and has no trunk.
+- Divider row: XD1 to XD20, each drawn as two fingers of 36 um (ng=2) in its own nwell with its
+  body on its source, XD10 and XD11 in the middle and the lower and upper stacks interleaved about
+  them. A dummy of the same device sits at each end, so the row holds 44 fingers.
+- The five MIM capacitors are stacked at the left edge, on Metal5 and TopMetal1, over the two
+  columns and the left end of the rows.
 
 Rows route on Metal3 tracks in a channel above the row, reached by Metal2 risers from every
 terminal; columns leave on Metal3 stubs to the trunks. Dummies are tied to the rail of their row
 (vss for NMOS, vsto for PMOS), so LVS drops them as shorted devices.
+
+The track order of each row is set in the script's plan. The pair's nodes take the ends of a
+channel or have a spare track beside them, because long adjacent tracks at the 0.5 um pitch gave
+most of the coupling between them:
+
+- Switch row: sa at the bottom and sb at the top, each with a spare track inside.
+- Input row: cs, sa, vss, tap_lo, tap_hi and sb from the devices upwards, with spare tracks around
+  sa and below sb.
+- Stage row: md, fo and cmp nearest the devices, a spare track after each, then the other nets.
+
+The cs, sa and sb trunks also have a spare slot to their left.
 
 Points that an experienced reader would not expect:
 
@@ -284,9 +299,14 @@ Points that an experienced reader would not expect:
   meets only with the extra ties around its middle.
 - The drawn blocks have no wire-load capacitors in their netlists any more; the extraction
   supplies them.
+- The generator draws an even finger count with drains at both ends, the reverse of the kit's
+  area formula. The divider's as, ad, ps and pd are those of the drawn device (as=13.7p,
+  ad=24.5p, ps=72.8u, pd=145.4u).
+- The gate heads of a ringed PMOS lie over its own nwell, so each mirror device adds about 3 fF
+  from md to vsto that no routing can remove. It is most of the wiring on md.
 
-Figures of ``signoff run signoff/core.toml`` (extracted core, capacitance only, typ with 16
-mismatch samples for the row):
+Figures of ``signoff run signoff/core.toml --only drc,lvs`` and of ``signoff extract`` on the
+current layout (capacitance only):
 
 .. list-table::
    :header-rows: 1
@@ -297,15 +317,55 @@ mismatch samples for the row):
      - no violation
    * - LVS (netgen)
      - 96 devices and 13 ports match
+   * - Transistors in the extraction
+     - 147, of which 44 are divider fingers
    * - Cell size
-     - 258.0 by 146.7 um (37841 um2)
+     - 183.3 by 164.9 um (30218 um2)
    * - Wiring capacitance
-     - 2078 fF
+     - 1958 fF
    * - trimmed_rise_trip_extracted (0.985 to 1.015 V)
-     - 0.9951 to 1.0081 V, mean 1.0038 V, codes 9 to 19
+     - not run on this layout
 
-The whole cell is wider than it needs to be: the divider row sets the width and leaves the area
-right of the columns empty, so two divider rows would save about a third of the area.
+Wiring capacitance per net (sum of every capacitor on the net in ``build/extracted/core.spice``),
+against the previous layout with ng=8 divider devices and the stage row ordered XMCA, XMCB,
+XMN2A, XMPD, XMPO, XMP2, XMN2B:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Previous layout
+     - Current layout
+   * - xpair_fo
+     - 30.0 fF
+     - 7.0 fF
+   * - xpair_md
+     - 34.4 fF
+     - 11.3 fF
+   * - cmp
+     - 32.7 fF
+     - 8.3 fF
+   * - sa
+     - 49.3 fF
+     - 28.4 fF
+   * - sb
+     - 80.4 fF
+     - 69.6 fF
+   * - xpair_cs
+     - 55.5 fF
+     - 45.8 fF
+   * - tap_hi
+     - 153.9 fF
+     - 145.2 fF
+   * - tap_lo
+     - 262.9 fF
+     - 259.1 fF
+
+The input row now sets the width. The divider row is 123 um wide and 38 um tall, and the area
+right of the two columns is still empty.
+
+The previous layout gave 0.9951 to 1.0081 V on trimmed_rise_trip_extracted (16 samples, mean
+1.0038 V, codes 9 to 19).
 
 In two of the 16 samples, three of the 35 trip-read transients stopped with 'timestep too
 small' as the Schmitt stage switched, as described above. The search bench now reruns such a
