@@ -86,10 +86,14 @@ Leaking hysteresis switch at ff, 70 C
 
 At the fast corner the trips bench read 9.4 mV of hysteresis. The thin-oxide switch across the
 top two divider devices (1/0.13 um) passes 0.89 nA at zero gate drive at ff and 70 C (an
-operating point of the device alone, 0.1 V across it), which we first took for the cause, since
-the divider carries nanoamps. A thick-oxide sg13_hv_pmos (1/0.45 um) passes 4.5 pA there and is
-still 56 kOhm on at ss, 0 C and 0.9 V, and it replaced the thin one. The hysteresis stayed at
-9.4 mV, so the leak was not the cause, although the switch is kept.
+operating point of the device alone, 0.1 V across it), which we first took for the cause. A
+thick-oxide sg13_hv_pmos (1/0.45 um) passes 4.5 pA there and is still 56 kOhm on at ss, 0 C and
+0.9 V, but the hysteresis stayed at 9.4 mV with it, so the leak was not the cause (see the next
+note). The divider carries 22 nA at ff, 70 C and 0.9 V, so the thin switch's leak is 4% of it.
+With the thick-oxide switch, the cycle bench at ss and 0 C on the extracted core stopped with
+'timestep too small' (reported at the reference's node pa) at the falling trip, in two runs,
+with and without the starved pull-down. The same deck with the thin-oxide switch ran to the
+end, with 2 edges and the cycle passed. We went back to the thin-oxide switch.
 
 Chatter from the rail's first charge
 ------------------------------------

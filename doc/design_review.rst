@@ -160,8 +160,9 @@ stand in signoff/pending with their figures.
        nanoseconds, before the hysteresis from en arrived, and en chattered (6 edges). A
        thin-oxide hysteresis switch also leaks 0.9 nA there (found in simulation).
      - major
-     - Hysteresis from connect, starved header turn-on, thick-oxide switch (see the design notes).
-       The cycle bench then read 2 edges at fast.
+     - Hysteresis from connect and a starved header turn-on (see the design notes). The cycle
+       bench then read 2 edges at fast. The thin-oxide switch stays: its leak is 4% of the
+       divider's 22 nA at ff, 70 C, and a thick-oxide one stopped a slow cycle numerically.
      - no_chatter and hysteresis at every corner; the planted fault
        inverted_hysteresis_switch fails the hysteresis row
    * - 21

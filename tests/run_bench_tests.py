@@ -28,6 +28,7 @@ CASES_TABLE = [
     ("meas_fall_late.sp", {"gate_delay_us": (12, 1.5)}),
     ("meas_fall_early.sp", {"gate_delay_us": (-10, 1.5)}),
     ("meas_fall_stuck.sp", None),
+    ("meas_fall_header_off.sp", None),
     ("meas_steps_late.sp", {"step_max_mv": (10.5, 0.01), "step_min_mv": (-2, 0.01),
                             "range_down_mv": (118, 0.01), "range_up_mv": (122.5, 0.01)}),
     ("meas_steps_early.sp", {"step_max_mv": (12, 0.01), "step_min_mv": (-12, 0.01),
