@@ -5,7 +5,7 @@ HANTO production trim search through d_cosim, then the rising trip at the result
 * The default chgtol of 1e-14 C exceeds the charge on most nodes of this circuit, which left their
 * truncation error unchecked: trips moved by up to 3 mV with the step limit, and Schmitt transitions
 * stopped with 'timestep too small'.
-.option gmin=1e-15 abstol=1e-15 chgtol=1e-18 method=gear reltol=1e-4
+.option gmin=1e-15 abstol=1e-15 chgtol=1e-18 method=gear reltol=1e-4 itl4=100
 
 * STORAGE NODE
 * Rises to node_start in 1 ms, holds, then ramps by node_span over ramp_time.

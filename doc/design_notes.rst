@@ -81,19 +81,19 @@ wcs) and 0.100 and 0.117 at ff (70 C, cap bcs). The en capacitor is 1.4% of the 
 0.3% more than the hysteresis needs, so a fast fall crosses a few millivolts early rather than
 late. Once drawn, the ratios have to be read again on the extracted core.
 
-Leaking hysteresis switch at ff, 70 C
--------------------------------------
+Leaking hysteresis switch
+-------------------------
 
 At the fast corner the trips bench read 9.4 mV of hysteresis. The thin-oxide switch across the
 top two divider devices (1/0.13 um) passes 0.89 nA at zero gate drive at ff and 70 C (an
-operating point of the device alone, 0.1 V across it), which we first took for the cause. A
-thick-oxide sg13_hv_pmos (1/0.45 um) passes 4.5 pA there and is still 56 kOhm on at ss, 0 C and
-0.9 V, but the hysteresis stayed at 9.4 mV with it, so the leak was not the cause (see the next
-note). The divider carries 22 nA at ff, 70 C and 0.9 V, so the thin switch's leak is 4% of it.
-With the thick-oxide switch, the cycle bench at ss and 0 C on the extracted core stopped with
-'timestep too small' (reported at the reference's node pa) at the falling trip, in two runs,
-with and without the starved pull-down. The same deck with the thin-oxide switch ran to the
-end, with 2 edges and the cycle passed. We went back to the thin-oxide switch.
+operating point of the device alone, 0.1 V across it). A thick-oxide sg13_hv_pmos (1/0.45 um)
+passes 4.5 pA there and is still 56 kOhm on at ss, 0 C and 0.9 V. Swapping it in did not cure
+the 9.4 mV, whose cause was the chatter of the next note, but once that was fixed the switch
+mattered: with the thin-oxide switch the whole sign-off run (core extracted) read 46 mV of
+hysteresis at typ and 35 mV at fast, and the crossing run 18 mV at ff, 27 C, against 98.8 mV at
+typ (trips bench, ``signoff sim``) and 92.8 mV at fast with the thick-oxide one. We keep the
+thick-oxide switch. We have not found why a leak of a few percent of the divider's current
+moves the falling trip so far.
 
 Chatter from the rail's first charge
 ------------------------------------
@@ -189,6 +189,62 @@ tail: 0.984 to 0.991). Two other effects set the largest step at fast:
 Scaling every unit down by 10% would bring fast under 9 mV but take the range above code 16 at
 typ to 110 mV, on the limit, so the row stays open until the weighting is understood.
 
+Crossings outside the locked corners
+------------------------------------
+
+``make crossings`` runs ``crossings/crossings.toml`` with the core extracted at four more
+corners: ss at 0 C with typical passives (cold), ff at 70 C with the node held at 0.75 V and bcs
+passives (hot_low), ss at 27 C with bcs passives (slow_bcs) and ff at 27 C with wcs passives
+(fast_wcs), in a run with the thin-oxide hysteresis switch. Each block's shortest bench ran
+once there (cycle, trips, fall and powerup; at
+hot_low a bench of its own that holds the node at 0.75 V for 20 ms). One run, 1320 s on 8 cores
+shared with a sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - cold
+     - hot_low
+     - slow_bcs
+     - fast_wcs
+   * - function, no_chatter
+     - 1, 2
+     -
+     - 1, 2
+     - 1, 2
+   * - hysteresis (mV, 70 to 130)
+     - 113.4
+     -
+     - 93.3
+     - **18.1**
+   * - fall_response (us, at most 30)
+     - **69.3**
+     -
+     - **52.6**
+     - **32.0**
+   * - powerup_enable (V at 10 V/ms, at most 0.1)
+     - 0.026
+     -
+     - 0.021
+     - 0.008
+   * - bias_startup
+     - 1
+     -
+     - 1
+     - 1
+   * - enable, rail and current at 0.75 V
+     -
+     - 0.005 V, 2.5 mV, 159 nA
+     -
+     -
+
+The fall response misses at every corner it misses at in the locked set, for the reason given
+above. At fast_wcs the trips bench read its falling trip at 0.981 V, 18 mV under the rising one,
+while the cycle bench at the same corner passed with two edges, so en fell once early in the
+slow down-sweep. The cause is not found yet, and the case stands in signoff/pending. At 0.75 V
+and ff, 70 C the macro draws 159 nA, with the header off; its breakdown was not read.
+
 Timestep failures at the Schmitt stage's edge
 ---------------------------------------------
 
@@ -279,6 +335,22 @@ Geometry compensation is still the way to cancel the drift, but it needs a stack
 small-signal ratios agree, or one that carries much more current at the slow corner. The
 candidate also halved the divider's own mismatch (8.6 mV against 14.3 mV at the node, 40 kit
 mismatch samples of the divider alone, tt, 27 C).
+
+The held trip has had three recorded attempts, all on the schematic:
+
+1. The equal-unit divider of the first cut: 0.915 to 0.921 V at 0 C and 1.136 to 1.140 V at
+   70 C over the three corners (first whole sign-off run), against 1.000 V +- 60 mV.
+2. The geometry-compensated candidate above in the whole circuit: the drift was cancelled in
+   the study deck, but power-up at 10 V/ms raised en to 0.899 V, the slow corner trimmed to a
+   0.746 V trip with 317 mV of hysteresis, and the trim range fell to -92/+83 mV.
+3. The same candidate with a second capacitor set (static ratio for en low, slope for en high):
+   the rail stayed at 0.06 mV on the fast power-up, but en still rose to 0.120 V and the slow
+   corner showed 569 mV of hysteresis.
+
+The row therefore stays open with the equal-unit divider and its figures of the last run. The
+analysis behind it is the study above: the stack must have equal static and small-signal ratios
+and carry far more than 15 pA at ss and 0 C before geometry compensation can work in the whole
+circuit.
 
 DC sweeps near the trip at ss and 0 C are not to be trusted: ngspice returned converged operating
 points whose stack currents differed by up to 100 times, whatever itl2, vntol, reltol, rshunt,

@@ -4,8 +4,9 @@ HANTO is a trimmed nanowatt power-good macro for IHP SG13G2. It watches the stor
 an energy-harvesting sensor radio, runs from that node, and connects the transmitter rail `vrail`
 through an sg13_lv PMOS header when the node rises through 1.000 V after trim. It cuts the rail
 again near 0.9 V, before brown-out. An imbalanced subthreshold pair (1:27) compares two taps of a
-diode-connected PMOS divider, a 5-bit trim array moves the trip, `en` moves a divider tap for
-hysteresis, and a Schmitt stage drives the header. A successive-approximation search in
+diode-connected PMOS divider, a 5-bit trim array moves the trip, the Schmitt stage's own output
+moves a divider tap for hysteresis before the header opens, and the Schmitt stage drives the
+header through a slow turn-on. A successive-approximation search in
 SystemVerilog finds the trim code on a production tester.
 
 ```
@@ -15,7 +16,7 @@ vsto ─┬─────────────┬─────────
  │ divider ├───────►│ pair 1:27, cascoded  ├────►│ schmitt    ├─────►│ header ├──► vrail
  │ PMOS    │ tap_lo │ mirror, trim array,  │     │ and drivers├─► en └────────┘
  │ stack   ├───────►│ second stage         │     └──┬──────┬──┘
- └──┬───▲──┘        └──▲──────────▲────────┘  above │      │ en
+ └──┬───▲──┘        └──▲──────────▲────────┘  above │      │ connect
     │   └─ hysteresis ◄┼──────────┼─────────────────┼──────┘
     │      switch      │ nbias    │ trim_eff[4:0]   │
     │   nA reference ──┘ pbias    │                 │
@@ -76,6 +77,7 @@ On a fresh machine of this kind (ngspice 45, Verilator, Yosys, Icarus and the IH
 | `make test` | the project's own tests: the netlist generator, the d_cosim search against a behavioural comparator, the kit cells at transistor level, the search bench's measurement code |
 | `make layout` | draws the core (pair, divider and trim array) with Magic into `build/layout/core.mag` and `core.gds` |
 | `make layout-png` | draws the core and redraws its picture, `doc/core_layout.png` |
+| `make crossings` | runs `crossings/crossings.toml`: process against temperature, a 0.75 V node and passives, outside the locked corners (not in CI) |
 
 `make bench-NAME CORNER=typ` runs one bench at one corner while designing (NAME is one of cycle,
 trips, untrimmed, trimsweep, fall, powerup, iq, header, search, held). `.ci/run` is what CI runs:
@@ -99,7 +101,8 @@ not built yet.
 | `logic/` | the Yosys synthesis script |
 | `bench/` | ngspice decks, the search bench and the block benches used while designing |
 | `layout/` | the Magic script that draws the core |
-| `signoff/` | the locked limits, the configurations (`hanto.toml` for the schematic, `core.toml` for the drawn core) and the pending list |
+| `signoff/` | the locked limits, the configurations (`hanto.toml` for the whole macro with the core extracted, `core.toml` for the drawn core alone) and the pending list |
+| `crossings/` | the configuration of the crossings outside the locked corners |
 | `tools/` | the netlist generator and the plot scripts |
 | `tests/` | the project's own tests; test inputs in `tests/cases/` |
 | `doc/` | design notes and the design review |
