@@ -14,11 +14,13 @@ MAX_EXTRA_CODES = 6
 # TESTER TIMING
 # The divider's slowest mode has a time constant near 23 ms at ss and 0 C, so the wait after
 # trim mode rises, and the hold before every trip ramp, is 120 ms at every corner. The clock
-# is five times slower than the slowest decision on half a step at ss and 0 C (0.9 ms).
+# was set five times slower than the slowest decision on half a step at ss and 0 C on the
+# schematic (0.9 ms). With the core extracted, the 5 ms clock let the search at ss and 0 C land
+# four codes off, so the clock is now 20 ms.
 RISE_S = 1e-3
 ENTRY_HOLD_S = 20e-3
 WAIT_S = 120e-3
-CLOCK_PERIOD_S = 5e-3
+CLOCK_PERIOD_S = 20e-3
 CLOCK_EDGE_S = 10e-9
 CLOCK_EDGES = 5
 STEP_S = 50e-6

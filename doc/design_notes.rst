@@ -142,6 +142,15 @@ differential current grows only linearly, at gm times the tap slope (about 35 nS
 16 fF on it, which takes about 45 us by itself. Halving it needs either a much smaller swing at a
 high-impedance node or a larger tail current, so the row stays open at slow.
 
+The drawn core is slower. In its first layout the wiring alone put 30 fF on fo, 34 fF on md and
+33 fF on cmp, and slow read 126 us (``signoff sim``, core extracted). The second layout routes the
+first stage locally (7, 11 and 8 fF of wiring), and slow read 73.5 us and typ 51.1 us. A timed run
+at typ on that layout (strap 13) has the tap difference cross the pair's balance 9 mV before the
+static threshold, as intended, fo reach its switching level 37 us after the crossing and cmp move
+the Schmitt stage 14 us later. The extracted sb (70 fF) and cs (46 fF) nodes, which the schematic estimated at 4 and
+3 fF of wiring, are the largest loads the first stage now sees, and the row is open at typ and
+slow.
+
 Trim step over process
 ----------------------
 

@@ -1,7 +1,7 @@
 .subckt hanto_analog vsto vss vrail en above trim_mode te4 te3 te2 te1 te0
 XBIAS vsto vss nbias pbias bias
-XHYS vsto vss hys connect hysteresis
-XCORE vsto vss nbias pbias hys connect cmp trim_mode te4 te3 te2 te1 te0 core
+XHYS vsto vss hys connect kick hysteresis
+XCORE vsto vss nbias pbias hys kick cmp trim_mode te4 te3 te2 te1 te0 core
 XOUT vsto vss cmp trim_mode gate en above connect nbias schmitt
 XHDR vsto vrail gate header
 
@@ -12,4 +12,5 @@ CWC cmp vss 5f
 CWG gate vss 20f
 CWE en vss 10f
 CWK connect vss 5f
+CWQ kick vss 3f
 .ends hanto_analog

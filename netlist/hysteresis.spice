@@ -1,4 +1,4 @@
-.subckt hysteresis vsto vss hys en
+.subckt hysteresis vsto vss hys en kick
 
 * SWITCH DRIVE
 XMIP enb en vsto vsto sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L 0.5u: low leakage
@@ -12,6 +12,17 @@ XMIN enb en vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1
 * 56 kOhm on at ss, 0 C, 0.9 V.
 XMS hys enb vsto vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ against 66 MOhm of two divider devices
 
+* KICK DRIVER
+* The en-coupled tap capacitor in the core is driven through two slow inverters, with edges of
+* tens of ns, not from connect itself. Driven straight from connect, ngspice stopped with
+* 'timestep too small' at several trip events of a sign-off run (core extracted, reported at the
+* reference's node pa), and the same decks ran through with this driver.
+XMKP1 kickb en vsto vsto sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long: slow edge
+XMKN1 kickb en vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long: slow edge
+XMKP2 kick kickb vsto vsto sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ drives about 26 fF
+XMKN2 kick kickb vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ drives about 26 fF
+
 * WIRE LOADS (estimates)
 CWE enb vss 2f
+CWK kickb vss 1f
 .ends hysteresis
