@@ -29,36 +29,38 @@ vsto ─┬─────────────┬─────────
 
 ## Results
 
-Figures of the last `signoff run signoff/hanto.toml` (schematic, every row at the corners that
-its row names; typ is tt 27 C, slow ss 0 C with wcs passives, fast ff 70 C with bcs passives).
-The worst value over the corners, samples and conditions of each row is given; `signoff/pending`
-holds the reason for every miss.
+Figures of the last whole `signoff run signoff/hanto.toml`, with the core (pair, divider and
+trim array) extracted from its layout and the other blocks as schematics. typ is tt 27 C, slow
+ss 0 C with wcs passives, fast ff 70 C with bcs passives. The worst value over the samples and
+conditions of each row is given; `signoff/pending` holds the reason for every miss. A dash means
+that the run gave no value there (an ngspice stop, see the design notes).
 
 | Row | Limit | typ | slow | fast | Verdict |
 |---|---|---|---|---|---|
-| function_typical (cycle ok) | 1 | 1 | | | met |
-| function (cycle ok) | 1 | 1 | 1 | 0 | missed at fast |
-| no_chatter (en edges) | 2 | 2 | 2 | 6 | missed at fast |
-| trimmed_rise_trip (V, 16 samples) | 0.985 to 1.015 | 0.9977 to 1.0054 | | | met |
-| search_code (codes) | at most 1 | 0 (16 samples: at most 1) | 0 | 0 (code 0, which trips at 1.007 V) | met |
-| held_rise_trip (V, 0 and 70 C) | 0.940 to 1.060 | 0.918, 1.139 | 0.921, 1.140 | 0.915, 1.136 | missed |
-| trim_step (mV) | at most 9 | 8.86 | 10.54 | 9.71 | missed at slow, fast |
-| trim_range_down (mV) | at least 110 | 128.1 | 127.4 | 128.7 | met |
-| trim_range_up (mV) | at least 110 | 122.4 | 121.9 | 125.7 | met |
-| hysteresis (mV) | 70 to 130 | 100.5 | 115.6 | 9.4 | missed at fast |
-| gmin_invariance (mV) | at most 1 | 0.002 | 0.006 | 0.000 | met |
-| untrimmed_sigma (V, 16 samples) | reported | 0.0144 | | | stretch |
-| fall_response (us) | at most 30 | 73.2 | 231.4 | 111.7 | missed |
-| powerup_rail (mV, both ramps) | at most 50 | 0.06 | 0.03 | 2.76 | met |
-| powerup_enable (V, both ramps) | at most 0.1 | 0.064 | 0.154 | 0.012 | missed at slow |
+| function_typical, function (cycle ok) | 1 | - | 1 | 1 | no value at typ |
+| no_chatter (en edges) | 2 | - | 2 | 2 | no value at typ |
+| trimmed_rise_trip (V, 16 samples) | 0.985 to 1.015 | 0.9887 to 1.0015 | | | met |
+| search_code (codes) | at most 1 | 1 | 4 | 0 | missed at slow |
+| held_rise_trip (V, 0 and 70 C) | 0.940 to 1.060 | 0.907, 1.124 | 0.925, 1.140 | 0.917, 1.135 | missed |
+| trim_step (mV) | at most 9 | 10.67 | 30.1 | 9.90 | missed |
+| trim_range_down (mV) | at least 110 | 124.8 | 139.5 | 129.4 | met |
+| trim_range_up (mV) | at least 110 | 123.3 | 96.3 | 126.3 | missed at slow |
+| hysteresis (mV) | 70 to 130 | 98.8 | 121.0 | 95.1 | met |
+| gmin_invariance (mV) | at most 1 | 0.10 | 0.33 | 0.005 | met |
+| fall_response (us) | at most 30 | 51.1 | 73.5 | 9.6 | missed at typ, slow |
+| powerup_rail (mV, both ramps) | at most 50 | 0.06 | 0.07 | 2.76 | met |
+| powerup_enable (V, both ramps) | at most 0.1 | 0.009 | 0.026 | 0.006 | met |
 | bias_startup | 1 | 1 | 1 | 1 | met |
-| quiescent (nA at 1.1 V) | at most 20 | 10.77 | | | met |
+| quiescent (nA at 1.1 V) | at most 20 | 9.46 | | | met |
 | header_leakage (nA) | at most 200 | | | 32.6 | stretch, met |
-| header_drop (mV at 0.95 V) | at most 20 | | 10.75 | | stretch, met |
+| header_drop (mV at 0.95 V) | at most 20 | | 10.77 | | stretch, met |
 | model_agreement, logic rows | | | | | not built |
 
-A whole `.ci/run` in a fresh clone with an empty HOME took 14 minutes on 8 cores, of which
-`signoff run` took 14.3; its last line was SIGNOFF OPEN.
+`signoff run signoff/core.toml` on the drawn core alone: KLayout DRC with no violation, netgen
+LVS matched, and trimmed_rise_trip_extracted 0.9887 to 1.0015 V on 16 mismatch samples at typ
+(extracted), SIGNOFF PASS. The cell is 183 by 165 um.
+
+![Core layout](doc/core_layout.png)
 
 ![Power-good cycle at typical](doc/cycle_typ.png)
 
