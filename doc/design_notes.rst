@@ -109,7 +109,8 @@ pushed it back by about 50 mV.
 Two changes fixed it:
 
 - The hysteresis switch and the en coupling capacitor are driven from connect, the Schmitt
-  stage's own output, which moves before the header gate.
+  stage's own output, which moves before the header gate (the capacitor through a slow driver,
+  see the timestep stops below).
 - The header gate is pulled down through six N units (about 3 nA), so the header opens over 10
   to 20 us and the dip arrives after the comparator has taken the hysteresis. Turn-off is still
   a hard pull-up, so the fall response is unchanged. Nothing pulls the gate down before the
@@ -272,6 +273,30 @@ options and the step limit on each transient. Two whole sign-off runs of this de
 (about 90 ngspice runs each, three corners and 32 mismatch samples) had no such stop. One run with
 the divider candidate of the study below stopped once, in an untrimmed mismatch sample, so the
 cure is not proven for every circuit.
+
+Timestep stops at the reference with the core extracted
+--------------------------------------------------------
+
+With the core extracted, ngspice stops with 'timestep too small' (step 6.25e-18 s), always
+reported at the reference's node pa, in some transients of the trim trials, the code sweep and
+the cycle. The last whole sign-off run had such stops in the cycle at typ (20.4 ms into a run),
+in several windows of the code sweep at typ, and in 3 of 16 untrimmed mismatch samples, so those
+rows had no value there. What we tried, each on decks copied from failing runs:
+
+- The thick- against the thin-oxide hysteresis switch, the starved header pull-down removed,
+  the en-coupled capacitor removed, and the hysteresis switch held off: each cleared the one
+  stop that it was tried on.
+- A slow driver for the en-coupled capacitor (now in the hysteresis block) cleared the three
+  failing untrimmed samples but not the cycle at typ, which then stopped 8.5 ms into a run, or
+  the code sweep at typ.
+- A 37 fF cmim from pa to vsto did not clear the stops of the cycle and the code sweep at typ
+  (with the slow driver), and raising itl4 from 10 to 100 (now in the options) left the cycle's
+  stop at typ where it was.
+
+In the last CI run, with the slow driver, the cycle ran through at every corner, but the code
+sweep at typ stopped in three windows and 2 of 16 untrimmed samples stopped. The stops move with
+any change, so a circuit change that merely moves them is not a cure. The
+cause is still open; the rows that they void are listed in signoff/pending.
 
 Divider study
 -------------

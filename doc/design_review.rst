@@ -120,9 +120,10 @@ stand in signoff/pending with their figures.
        85 us to travel back to its switching level.
      - blocker
      - Partly fixed: the second-stage PMOS is a sixteenth of the mirror's area, which took about
-       30 fF off the first-stage output in the schematic. The swing itself is not limited, and
-       at slow fo still needs about 40 us to reach its switching level; open, with its figures
-       in signoff/pending.
+       30 fF off the first-stage output in the schematic, and the second layout routes fo, md
+       and cmp locally. The swing itself is not limited, and on the extracted core at typ fo
+       still needs 37 us to reach its switching level; open, with its figures in
+       signoff/pending.
      - fall_response at typical and slow
    * - 16
      - Fast fall at slow with wcs capacitors: the ramp-compensation ratio left out the pair's
@@ -130,8 +131,8 @@ stand in signoff/pending with their figures.
      - blocker
      - The tap capacitors are sized on loads read from 100 kHz AC runs of the core (schematic,
        then extracted): the taps divided a fast ramp at 0.060 and 0.073 of the node before,
-       and 0.099 to 0.100 (en low) and 0.114 to 0.115 (en high) on the extracted core at every
-       corner. The residual leads by about 10 mV on a fall from 1.2 V.
+       and 0.097 to 0.101 (en low) and 0.113 to 0.116 (en high) on the extracted core at the
+       three corners. The residual leads by about 9 mV on a fall from 1.2 V (typ).
      - fall_response at every corner
    * - 17
      - Search at slow with a 1 kHz clock: half a step moves the first-stage output back from the
