@@ -279,7 +279,7 @@ Timestep stops at the reference with the core extracted
 
 With the core extracted, ngspice stops with 'timestep too small' (step 6.25e-18 s), always
 reported at the reference's node pa, in some transients of the trim trials, the code sweep and
-the cycle. The last whole sign-off run had such stops in the cycle at typ (20.4 ms into a run),
+the cycle. The whole sign-off run before the slow driver had such stops in the cycle at typ (20.4 ms into a run),
 in several windows of the code sweep at typ, and in 3 of 16 untrimmed mismatch samples, so those
 rows had no value there. What we tried, each on decks copied from failing runs:
 
