@@ -16,7 +16,8 @@ XMS hys enb vsto vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 * The en-coupled tap capacitor in the core is driven through two slow inverters, with edges of
 * tens of ns, not from connect itself. Driven straight from connect, ngspice stopped with
 * 'timestep too small' at several trip events of a sign-off run (core extracted, reported at the
-* reference's node pa), and the same decks ran through with this driver.
+* reference's node pa). The three failing untrimmed decks ran through with this driver; the
+* cycle and the code sweep at typ still stopped, so it is no cure.
 XMKP1 kickb en vsto vsto sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long: slow edge
 XMKN1 kickb en vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long: slow edge
 XMKP2 kick kickb vsto vsto sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ drives about 26 fF
