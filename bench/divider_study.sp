@@ -24,7 +24,7 @@ CSTO vsto 0 100n
 * CORE AT CODE 16
 * en and trim_mode are held low and te4 follows the node, as straps would.
 XBIAS vsto 0 nbias pbias bias
-XHYS vsto 0 hys en kick hysteresis
+XHYS vsto 0 hys en kick nbias hysteresis
 XCORE vsto 0 nbias pbias hys kick cmp trim_mode te4 te3 te2 te1 te0 core
 RT4 vsto te4 1k
 RT3 te3 0 1k

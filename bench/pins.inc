@@ -1,17 +1,8 @@
-* STORAGE NODE
-* The node's source is VSRC, given by each deck. VIQ meters the macro's own supply pin.
-RSRC src vsto 100
-CSTO vsto 0 100n
-VIQ vsto vsto_pin 0
-
-* RAIL LOAD
-VRAIL vrail_pin vrail 0
-RRAIL vrail 0 100k
-CRAIL vrail 0 1n
+.include bench/supply.inc
 
 * PINS
 * Straps and trim_mode follow the node through 1 kOhm, as ties to vsto or vss would.
-.param strap=16 mode=0 vtest=1.0 vdd=1.2
+.param strap=16 mode=0
 ES4 s4 0 vsto 0 {floor(strap/16)}
 ES3 s3 0 vsto 0 {floor(strap/8)-2*floor(strap/16)}
 ES2 s2 0 vsto 0 {floor(strap/4)-2*floor(strap/8)}
@@ -24,8 +15,3 @@ RS2 s2 trim2 1k
 RS1 s1 trim1 1k
 RS0 s0 trim0 1k
 RMODE sm trim_mode 1k
-
-* PARAMETER PROBES
-* Control scripts read the corner's levels from these nodes once a transient has run.
-VPVDD probe_vdd 0 {vdd}
-VPVTEST probe_vtest 0 {vtest}

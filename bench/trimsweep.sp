@@ -1,80 +1,47 @@
 HANTO rising trip against trim code
-.include bench/fixture_analog.inc
-.param strap=0
+.include netlist/core.spice
+.include netlist/hanto_analog.spice
 
-* NODE
-* Code 0 is found by a quick ramp; every code is then read at 2 mV/ms in a window that starts just
-* above the previous code's trip, and widened once if the trip lies beyond it.
-VSRC src 0 PWL(0 0.6 1m 0.7 31m 1.3 32m 1.3)
+XDUT vsto_pin 0 vrail_pin en above trim_mode trim4 trim3 trim2 trim1 trim0 hanto_analog
+.include bench/supply.inc
+CABOVE above 0 5f
+
+* METHOD
+* Every code is read in one slow transient, in trim mode, where the hysteresis is held in its
+* rising-trip state and above shows the comparator. The node powers up to 0.78 V, below every
+* code's trip, holds there for 59 ms while the taps settle, and then rises at 1 mV/ms. A counter
+* steps the code each time above rises, so the next code's trip lies ahead of the node and above
+* falls again. The n-th rising edge of above is code n-1's trip. In trim mode the half unit sits on
+* the 27x side, so every trip here lies half a step below the rising trip of en in normal mode; the
+* steps and ranges, which are differences, are the same.
+* The earlier sweep read each code in a transient of its own, entered from 0.6 V. The operating
+* point there failed at tt and ss and its stand-in left the node at 0.4 V with 2 mA flowing, and
+* the taps took 10 to 40 ms at ss, 27 C, to settle from each entry, so trips read up to 12 mV off,
+* by a different amount at each code (design notes, trim sweep). Here the taps settle once, and a
+* code step moves only the pair's currents.
+VSRC src 0 PWL(0 0 1m 0.78 60m 0.78 500m 1.22)
+
+* TRIM MODE
+EMODE sm 0 vsto 0 1
+RMODE sm trim_mode 1k
+
+.include bench/code_counter.inc
 
 .control
 * CONTROL VARIABLES
-* Made before the first analysis, so that they outlive each transient's own plot.
+* Made before the analysis, so that they outlive its plot.
 let trips = vector(32)
-let start = 0
-let code = 0
-let width = 0
+let codes = vector(32)
+let edge = 0
 let trip = 0
-let attempt = 0
-let stop = 0
-let span = 0
-let low = 0
-let high = 0
-let normal_level = 0
+let code_before = 0
+let sweep_failed = 0
+let above_hold = 0
+let node_hold = 0
 
-save v(en) v(vsto) v(above)
-tran 5u 32m 0 5u
-let en_margin = v(en) - 0.5*v(vsto)
-meas tran rough find v(vsto) when en_margin=0 rise=1
+save v(vsto) v(above) v(above_gated) v(c4) v(c3) v(c2) v(c1) v(c0)
+tran 5u 500m 0 5u
 
-* SWEEP
-let trips = vector(32)
-let start = rough - 0.02
-let code = 0
-while code lt 32
-  alterparam strap = $&code
-  reset
-  let width = 0.02
-  let trip = -1
-  let attempt = 0
-  while (trip lt 0) and (attempt lt 3)
-    let stop = start + width
-    let span = 1m + width/2
-    alter @VSRC[pwl] = [ 0 0.6 1m $&start $&span $&stop ]
-    tran 5u $&span 0 5u
-    let en_margin = v(en) - 0.5*v(vsto)
-    let trip = -1
-    meas tran trip find v(vsto) when en_margin=0 rise=1
-    let width = width*3
-    let attempt = attempt + 1
-  end
-  let trips[code] = trip
-  echo "code $&code trip $&trip"
-  let start = trip - 0.002
-  let code = code + 1
-end
-
-.include bench/step_stats.inc
-
-* HALF UNIT
-* Code 16 read again through above, in normal mode and in trim mode (the logic's first trial code).
-alterparam strap = 16
-reset
-let low = trips[16] - 0.02
-let high = trips[16] + 0.01
-let span = 16m
-alter @VSRC[pwl] = [ 0 0.6 1m $&low $&span $&high ]
-tran 5u $&span 0 5u
-let above_margin = v(above) - 0.5*v(vsto)
-meas tran normal_above find v(vsto) when above_margin=0 rise=1
-let normal_level = normal_above
-alterparam mode = 1
-reset
-alter @VSRC[pwl] = [ 0 0.6 1m $&low $&span $&high ]
-tran 5u $&span 0 5u
-let above_margin = v(above) - 0.5*v(vsto)
-meas tran trim_above find v(vsto) when above_margin=0 rise=1
-let half_unit_shift_mv = 1000*(trim_above - normal_level)
-print half_unit_shift_mv
+.include bench/count_read.inc
 .endc
 .end

@@ -294,9 +294,71 @@ rows had no value there. What we tried, each on decks copied from failing runs:
   stop at typ where it was.
 
 In the last CI run, with the slow driver, the cycle ran through at every corner, but the code
-sweep at typ stopped in three windows and 2 of 16 untrimmed samples stopped. The stops move with
-any change, so a circuit change that merely moves them is not a cure. The
-cause is still open; the rows that they void are listed in signoff/pending.
+sweep at typ stopped in three windows and 2 of 16 untrimmed samples stopped.
+
+Cause found in one of them. The deck of untrimmed sample 5 (tt, its third transient, gmin
+1e-17) was run again with the reference's, the Schmitt stage's and the hysteresis block's nodes
+saved. It stopped at 12.854 ms, as in the sign-off run. 60 us earlier, connect had risen while cmp
+fell through 0.36 V. The hysteresis switch then closed within nanoseconds, cmp went back up to
+0.43 V and beyond within about 1 us, connect fell again after 1.2 us, and en never rose. cmp then
+rose to 1.0 V and came down again, and the run stopped as cmp reached the Schmitt stage's
+threshold for the second time. The same deck ran through, with a single clean connect edge and cmp
+falling to 0.02 V, when the switch's gate was slowed to about 10 us through a resistor. It still
+showed the glitch with the kick driver slowed instead, or with 20 fF more on cmp, or with the
+Schmitt stage's second PMOS made short.
+Closing the switch lifts hys by a divider step at once. The likely path from there, not traced
+node by node: the extracted core had 12.8 fF from hys to casc, whose node carries the cascodes'
+gates, and sb and sa carry unequal wiring loads (70 and 28 fF in that layout). A fast common-mode step then
+draws unequal charge through the two cascodes, fo falls, and cmp rises, back across the
+Schmitt stage's threshold.
+
+Fix: the switch's gate now falls through a starved pull-down (an nbias-gated device like the
+Schmitt stage's) into about 18 fF, so the switch closes over several microseconds, still well
+before the header opens. It opens fast, as before. The layout also keeps casc a spare track
+off hys and its trunk behind those of sa and sb, away from te0 (from 12.8 to 4.3 fF and from 5.5
+to 0.6 fF). With the
+slowed switch and the old layout, the same deck ran through with one clean connect edge (its
+mismatch draw differs, because the added devices take draws of their own). The cure is partial:
+in an untrimmed run at typ on 6 mismatch samples with the new switch (``signoff sim``, old
+layout), 2 samples still stopped with 'timestep too small' at pa. The rows that the stops void
+stay in signoff/pending.
+
+Trim sweep readings
+-------------------
+
+The code sweep of the CI run with the core extracted read odd and even codes differently at
+every corner. At typ the steps out of even codes were 4.4 to 6.5 mV and those out of odd codes 9
+to 11.7 mV. At slow every odd code read 2 mV below the even code under it, which made a step of
+-9.3 mV and a largest step of 30.1 mV. Three causes, each found with decks copied from the sign-off
+runs:
+
+- Every window was a transient of its own, entered from 0.6 V. The operating point there failed
+  at tt and ss, and its stand-in left the node at 0.4 V with 2 mA flowing in from the source
+  (printed in every such log as the initial transient solution). At ff it converged. The other
+  benches start their first transient the same way. A trial that started them from 0 V broke the
+  benches' own measures, which take en below half the node at the start, so they were left as
+  they are. Only the code sweep now starts from 0 V.
+- The tap ratio settles for tens of milliseconds after an entry ramp. Held at 0.87 V after a
+  0.28 V/ms entry, code 0, the ratio read 0.1002, 0.0992, 0.1001 and 0.10005 at 1.1, 3, 20 and
+  149 ms at tt, and 0.1014, 0.0993, 0.0994, 0.0998 and 0.1000 at 1.1, 10, 20, 40 and 149 ms at
+  ss, 27 C. A ratio error of 0.0001 is about 0.9 mV of trip. At ss, 0 C (code 27, 0.985 V after a
+  1 ms rise from 0 V) it read 0.1026, 0.1014, 0.10035 and 0.10037 at 2, 20, 80 and 120 ms, and was
+  still creeping up by about 0.6 mV of trip in 100 ms at 400 ms. The windows held 2 to 4 ms.
+- Stepping te0 kicks casc. In a sweep of one slow transient with the code stepped by a counter
+  (below) and 100 ns strap edges, above fell 1 us after each even-to-odd step and rose again
+  270 us later, 0.28 mV higher, although the odd code trips 8 mV higher when read on its own
+  (tt, trim mode: code 0 at 0.8861 V and code 1 at 0.8943 V; normal mode 0.8874 and 0.8952 V;
+  each after an 80 ms hold, at 0.5 mV/ms). te0's trunk ran next to casc's (5.5 fF). Bit 0's
+  switch is the only one with such a neighbour.
+
+The code sweep now reads every code in one transient, in trim mode: the node rises from 0 V to
+0.78 V, holds for 59 ms, and rises at 1 mV/ms to 1.22 V. A ripple counter of XSPICE toggle
+flip-flops steps the code at each rising edge of above, with 100 us strap edges, so the n-th edge
+is code n-1's trip. In trim mode the half unit sits on the 27x side, so these trips lie half a
+step below the rising trips of en; the steps and ranges, which are differences, are the same. The
+reads stop with an error when above is high at the end of the hold, when an edge is missing, or
+when an edge comes at the wrong code (tests/cases/meas_count_*.sp). The trim reads of the search
+bench now rise at 0.5 mV/ms after their 120 ms hold, in place of 2 mV/ms.
 
 Divider study
 -------------
@@ -477,9 +539,9 @@ current layout (capacitance only):
    * - Transistors in the extraction
      - 147, of which 44 are divider fingers
    * - Cell size
-     - 183.3 by 164.9 um (30218 um2)
+     - 183.8 by 165.4 um (30409 um2)
    * - Wiring capacitance
-     - 1958 fF
+     - 1952 fF
    * - trimmed_rise_trip_extracted (0.985 to 1.015 V)
      - not run on this layout
 
@@ -504,22 +566,27 @@ XMN2A, XMPD, XMPO, XMP2, XMN2B:
      - 8.3 fF
    * - sa
      - 49.3 fF
-     - 28.4 fF
+     - 29.8 fF
    * - sb
      - 80.4 fF
-     - 69.6 fF
+     - 68.6 fF
    * - xpair_cs
      - 55.5 fF
-     - 45.8 fF
+     - 44.3 fF
    * - tap_hi
      - 153.9 fF
      - 145.2 fF
    * - tap_lo
      - 262.9 fF
-     - 259.1 fF
+     - 260.2 fF
 
 The input row now sets the width. The divider row is 123 um wide and 38 um tall, and the area
-right of the two columns is still empty.
+right of the two columns is still empty. casc's trunk now sits behind those of sa and sb, with a
+spare slot, and a spare track keeps it off hys in the divider's channel, which took its coupling
+to te0 from 5.5 to 0.6 fF and to hys from 12.8 to 4.3 fF (see the timestep stops and the trim
+sweep readings above). A first try with only a spare slot next to te0 left 2.2 fF, and bit 0
+still read 2.5 to 6 mV short in the code sweep at typ and slow. The wiring figures above are from
+the current layout.
 
 The previous layout gave 0.9951 to 1.0081 V on trimmed_rise_trip_extracted (16 samples, mean
 1.0038 V, codes 9 to 19).

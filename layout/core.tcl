@@ -41,7 +41,13 @@ set mim_caps {
 
 set ports {vsto vss nbias pbias hys en cmp trim_mode te4 te3 te2 te1 te0}
 set row_ports {cmp XMP2}              ;# port, device whose drain carries its label
-set spaced_trunks {cs sa sb}          ;# a spare trunk slot to the left of each
+# casc is a divider node that the cascodes' gates hang on, so charge put on it stays for
+# milliseconds and moves the trip. Its trunk sits behind sa's and sb's, which are low-impedance
+# cascode sources, away from te0's, and a spare track keeps it off hys in the divider's channel.
+# Next to te0's trunk it took 5.5 fF, and every step of te0 moved the trip by several mV for
+# milliseconds after it.
+set spaced_trunks {cs sa sb casc}     ;# a spare trunk slot to the left of each
+set trunks_first {sa sb}              ;# the first trunks after the ports, in this order
 
 # RULES AND PITCHES
 set track_pitch   0.5
@@ -330,7 +336,7 @@ set bands [list \
     [list row [trim_row] {sa - * - sb}] \
     [list row [input_row] {cs - sa - vss tap_lo tap_hi - sb}] \
     [list row [stage_row] {md - fo - cmp - *}] \
-    [list row [divider_row] {*}] \
+    [list row [divider_row] {casc - *}] \
 ]
 
 array set band_count {}
@@ -355,6 +361,10 @@ foreach net $ports {
         }
         continue
     }
+    lappend trunks $net
+}
+foreach net $trunks_first {
+    if {![info exists band_count($net)] || $band_count($net) < 2} { error "trunk $net is not needed" }
     lappend trunks $net
 }
 foreach net [lsort [array names band_count]] {

@@ -1,8 +1,17 @@
-.subckt hysteresis vsto vss hys en kick
+.subckt hysteresis vsto vss hys en kick nbias
 
 * SWITCH DRIVE
+* The switch closes slowly: its gate falls at 2 to 5 nA from a starved pull-down into about 20 fF,
+* so the switch takes several microseconds to close. Closed within nanoseconds, it lifted hys by a
+* divider step at once, and cmp was kicked back by 80 mV or more, most likely through the
+* extracted core's 13 fF from hys to casc and the unequal loads of sa and sb: connect fell again
+* after about 1 us, and the run stopped with 'timestep too small' while cmp came round again
+* (design notes, timestep stops). It still closes well before the header, whose gate falls over
+* 10 to 20 us. It opens fast.
 XMIP enb en vsto vsto sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L 0.5u: low leakage
-XMIN enb en vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L 0.5u: low leakage
+XMIN enb en starve vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch of the starved pull-down
+XMST starve nbias vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the Schmitt stage's starve device: 2.8 nA at tt
+XCSW enb vss cap_cmim w=3.5u l=3.5u $ about 18 fF with the switch's gate: 6 us for the full swing at tt
 
 * SWITCH
 * Shorts the top two of the 20 divider devices while en is high, so the taps see 2/18 in place
@@ -25,5 +34,6 @@ XMKN2 kick kickb vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u 
 
 * WIRE LOADS (estimates)
 CWE enb vss 2f
+CWS starve vss 1f
 CWK kickb vss 1f
 .ends hysteresis

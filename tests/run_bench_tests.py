@@ -33,6 +33,11 @@ CASES_TABLE = [
                             "range_down_mv": (118, 0.01), "range_up_mv": (122.5, 0.01)}),
     ("meas_steps_early.sp", {"step_max_mv": (12, 0.01), "step_min_mv": (-12, 0.01),
                              "range_down_mv": (130.5, 0.01), "range_up_mv": (100, 0.01)}),
+    ("meas_count_known.sp", {"trip4": (0.932, 0.00002), "trip20": (1.064, 0.00002),
+                             "step_max_mv": (12, 0.05), "step_min_mv": (8, 0.05),
+                             "range_down_mv": (128, 0.05), "range_up_mv": (124, 0.05)}),
+    ("meas_count_stall.sp", None),
+    ("meas_count_early.sp", None),
 ]
 
 

@@ -1,0 +1,27 @@
+* CODE COUNTER
+* A ripple counter of toggle flip-flops, clocked by above once the settling hold is over. Its
+* outputs drive the straps at the node's level through 1 kOhm, with 100 us edges. With 100 ns
+* edges, te0's 5.5 fF to casc in the extracted core lifted casc for longer than the node took to
+* reach the next trip, so above rose again 0.3 mV after every even code and the odd codes read
+* no step (design notes, trim sweep). The node rises 0.1 mV during an edge.
+BGATE above_gated 0 V = v(above)*(time > 50m ? 1 : 0)
+aabove [above_gated] [above_d] to_logic
+.model to_logic adc_bridge(in_low=0.35 in_high=0.65)
+.model toggle d_dff(ic=0)
+aq0 q0b above_d null null q0 q0b toggle
+aq1 q1b q0b null null q1 q1b toggle
+aq2 q2b q1b null null q2 q2b toggle
+aq3 q3b q2b null null q3 q3b toggle
+aq4 q4b q3b null null q4 q4b toggle
+acode [q4 q3 q2 q1 q0] [c4 c3 c2 c1 c0] to_analog
+.model to_analog dac_bridge(out_low=0 out_high=1 t_rise=100u t_fall=100u)
+BS4 s4 0 V = v(vsto)*v(c4)
+BS3 s3 0 V = v(vsto)*v(c3)
+BS2 s2 0 V = v(vsto)*v(c2)
+BS1 s1 0 V = v(vsto)*v(c1)
+BS0 s0 0 V = v(vsto)*v(c0)
+RS4 s4 trim4 1k
+RS3 s3 trim3 1k
+RS2 s2 trim2 1k
+RS1 s1 trim1 1k
+RS0 s0 trim0 1k

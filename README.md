@@ -65,7 +65,7 @@ because trim_range_down had no value at typ and was not yet in signoff/pending; 
 
 `signoff run signoff/core.toml` on the drawn core alone: KLayout DRC with no violation, netgen
 LVS matched, and trimmed_rise_trip_extracted 0.9887 to 1.0015 V on 16 mismatch samples at typ
-(extracted, last local run), SIGNOFF PASS in CI too. The cell is 183 by 165 um.
+(extracted, last local run), SIGNOFF PASS in CI too. The cell is 184 by 165 um.
 
 ![Core layout](doc/core_layout.png)
 
