@@ -1,10 +1,16 @@
 * CODE COUNTER
 * A ripple counter of toggle flip-flops, clocked by above once the settling hold is over. Its
-* outputs drive the straps at the node's level through 1 kOhm, with 100 us edges. With 100 ns
-* edges, te0's 5.5 fF to casc in the extracted core lifted casc for longer than the node took to
-* reach the next trip, so above rose again 0.3 mV after every even code and the odd codes read
-* no step (design notes, trim sweep). The node rises 0.1 mV during an edge.
-BGATE above_gated 0 V = v(above)*(time > 50m ? 1 : 0)
+* outputs drive the straps at the node's level through 1 kOhm, with 1 ms edges, and the counter
+* ignores above for about 3 ms after each step, while the node rises 3 mV; the smallest step is
+* about 6 mV. With 100 ns edges and no such pause, te0's 5.5 fF to casc in the extracted core
+* lifted the trip for longer than the node took to reach the next one, so above rose again 0.3 mV
+* after every even code, and at ff a step from code 25 to 26 drew a second edge halfway (design
+* notes, trim sweep). The pause is a node charged while any strap moves and let down through
+* 1 ms.
+BHOLD 0 hold I = 1e-9*(abs(ddt(v(c4))) + abs(ddt(v(c3))) + abs(ddt(v(c2))) + abs(ddt(v(c1))) + abs(ddt(v(c0))))
+CHOLD hold 0 1n
+RHOLD hold 0 1meg
+BGATE above_gated 0 V = v(above)*(time > 50m ? 1 : 0)*(v(hold) < 0.05 ? 1 : 0)
 aabove [above_gated] [above_d] to_logic
 .model to_logic adc_bridge(in_low=0.35 in_high=0.65)
 .model toggle d_dff(ic=0)
@@ -14,7 +20,7 @@ aq2 q2b q1b null null q2 q2b toggle
 aq3 q3b q2b null null q3 q3b toggle
 aq4 q4b q3b null null q4 q4b toggle
 acode [q4 q3 q2 q1 q0] [c4 c3 c2 c1 c0] to_analog
-.model to_analog dac_bridge(out_low=0 out_high=1 t_rise=100u t_fall=100u)
+.model to_analog dac_bridge(out_low=0 out_high=1 t_rise=1m t_fall=1m)
 BS4 s4 0 V = v(vsto)*v(c4)
 BS3 s3 0 V = v(vsto)*v(c3)
 BS2 s2 0 V = v(vsto)*v(c2)

@@ -2,8 +2,9 @@
 * Reads trips from one transient of a deck that includes code_counter.inc: the n-th rising edge of
 * above_gated is code n-1's trip, and the code just before each edge must be n-1. The deck makes
 * trips, codes, edge, trip, code_before, sweep_failed, above_hold and node_hold before its
-* analysis. A missing edge, an edge at the wrong code or above high at the end of the hold sets
-* sweep_failed, prints an error and leaves the step figures out.
+* analysis. A missing edge, an edge at the wrong code, an edge right at the end of the counter's
+* pause or above high at the end of the hold sets sweep_failed, prints an error and leaves the
+* step figures out.
 * above must be low when the counter starts, and every code must give one rising edge.
 meas tran above_hold find v(above) at=49m
 meas tran node_hold find v(vsto) at=49m
@@ -31,6 +32,15 @@ while (edge lt 32) and (sweep_failed eq 0)
     if abs(code_before - edge) gt 0.1
       echo "error: edge $&rises came at code $&code_before"
       let sweep_failed = 1
+    end
+    * The counter ignores above for about 3.5 mV of node after each step, so an edge within 4 mV
+    * of the one before is above still high when that pause ended, not a trip.
+    if edge gt 0
+      let previous = trips[edge - 1]
+      if trip lt previous + 0.004
+        echo "error: above was still high after the pause that followed code $&edge's step"
+        let sweep_failed = 1
+      end
     end
   end
   let edge = edge + 1

@@ -360,6 +360,46 @@ reads stop with an error when above is high at the end of the hold, when an edge
 when an edge comes at the wrong code (tests/cases/meas_count_*.sp). The trim reads of the search
 bench now rise at 0.5 mV/ms after their 120 ms hold, in place of 2 mV/ms.
 
+With 100 us strap edges and no pause the sweep still read bit 0 short, and at ff a step from
+code 25 to 26 drew a second edge halfway, which the reads stopped on. The straps now move with
+1 ms edges and the counter ignores above for about 3.5 mV of node after each step, and an edge
+within 4 mV of the one before stops the sweep (it would be above still high from before the
+step). The layout moved casc's trunk away from te0's. One ``signoff sim`` of the sweep at each
+corner on the current layout (core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step (mV, at most 9)
+     - Smallest step (mV)
+     - Range down (mV, at least 110)
+     - Range up (mV, at least 110)
+   * - typ
+     - 9.30
+     - 7.13
+     - 128.9
+     - 121.3
+   * - slow (ss, 27 C)
+     - 10.30
+     - 6.03
+     - 128.9
+     - 118.8
+   * - fast (ff, 27 C)
+     - 9.61
+     - 5.81
+     - 128.9
+     - 124.6
+
+The steps still alternate: those that set bit 0 read 7.1 to 7.7 mV at typ and 6.0 to 6.5 mV at
+slow, and those that clear it 9.0 to 9.3 and 9.9 to 10.3 mV; the mean step is 8.3 mV at both.
+Codes 0 and 1 read on their own, each after an 80 ms hold, differed by 8.3 mV in trim mode at
+typ (earlier layout), so the sweep still reads the codes with bit 0 set early, by about 0.6 mV
+at typ. te0 now has 3.8 fF to sa (2.3 fF before the move), and a charge on sa or casc decays for
+milliseconds at nanoamps; the search's decisions, 20 ms after each strap step, see the same
+disturbance. The trim step row stays open at every corner with these figures; the ranges are
+met.
+
 Divider study
 -------------
 

@@ -36,7 +36,8 @@ stand in signoff/pending with their figures.
      - major
      - The half unit is always present, on the 1x side in normal mode and on the 27x side in
        trim mode.
-     - trimmed_rise_trip on 16 samples; half_unit_shift_mv of the trimsweep bench
+     - trimmed_rise_trip on 16 samples (the code sweep no longer reads the half unit's shift: it
+       now reads every code in trim mode)
    * - 4
      - Code-16 trip at ss and ff: a threshold difference between tap devices, multiplied by N-k,
        can move the trip beyond the trim range.
@@ -48,8 +49,8 @@ stand in signoff/pending with their figures.
      - Codes 0 and 31 at the corners trip outside 0.75 to 1.2 V, so hysteresis and gmin rows
        read at those codes could not run.
      - major
-     - Hysteresis is read at the code that trims each corner, gmin at code 16, and code sweeps
-       ramp to 1.3 V.
+     - Hysteresis is read at the code that trims each corner, gmin at code 16, and the code
+       sweep ramps to 1.22 V, above code 31 at every corner.
      - hysteresis, gmin_invariance, trim_step, trim_range_up
    * - 6
      - Quiescent current with the routed logic: decap fill and port buffers add about 17 nA.
@@ -175,3 +176,22 @@ stand in signoff/pending with their figures.
        belong in the datasheet; the trips bench still waits its original time, which is within
        the hysteresis row's margin.
      - fall_response; hysteresis
+   * - 22
+     - Rising trip with the core extracted: the hysteresis switch closed within nanoseconds, cmp
+       was kicked back by 80 mV or more, connect fell again after about 1 us, and ngspice stopped
+       with 'timestep too small' at the reference's node pa as cmp came round again (found in
+       simulation, untrimmed sample 5 at typ).
+     - major
+     - The switch closes through a starved pull-down into about 18 fF; casc is routed off hys
+       and te0 (see the design notes). Two of six untrimmed samples still stopped in the run
+       after the switch change, so the cure is partial.
+     - untrimmed_sigma, trimsweep and the cycle at every corner; a run that stops fails its rows
+   * - 23
+     - Code sweep: odd and even codes read different steps at every corner (found in the sign-off
+       run). Each window started from an operating point that failed at tt and ss, the taps
+       settled for tens of milliseconds after each entry, and every step of te0 put charge on
+       casc through 5.5 fF of wiring.
+     - major
+     - One slow transient in trim mode with a code counter and 100 us strap edges; casc's trunk
+       moved away from te0's (0.6 fF). The other benches still start from that operating point.
+     - trim_step, trim_range_down, trim_range_up; search_code at slow
