@@ -16,9 +16,9 @@ CABOVE above 0 5f
 * steps and ranges, which are differences, are the same.
 * The earlier sweep read each code in a transient of its own, entered from 0.6 V. The operating
 * point there failed at tt and ss and its stand-in left the node at 0.4 V with 2 mA flowing, and
-* the taps took 10 to 40 ms at ss, 27 C, to settle from each entry, so trips read up to 12 mV off,
-* by a different amount at each code (design notes, trim sweep). Here the taps settle once, and a
-* code step moves only the pair's currents.
+* the taps took 10 to 40 ms at ss, 27 C, to settle from each entry, so trips read up to 11 mV off,
+* by a different amount at each code (design notes, trim sweep readings). Here the taps settle
+* once, a code step moves the pair's currents, and the counter pauses after each step.
 VSRC src 0 PWL(0 0 1m 0.78 60m 0.78 500m 1.22)
 
 * TRIM MODE
