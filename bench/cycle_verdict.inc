@@ -5,8 +5,10 @@ let high = (v(en) gt 0.45) and (time gt 2.5m)
 let points = length(high)
 let before = high[0,points-2]
 let after = high[1,points-1]
-let rises = mean(after gt before)*(points-1)
-let falls = mean(after lt before)*(points-1)
+* Rounded to whole edges: the mean times the count is not exact in floating point (22591 points
+* gave 0.9999999999999999, which failed 'eq 1' in a sign-off run at fast).
+let rises = floor(mean(after gt before)*(points-1) + 0.5)
+let falls = floor(mean(after lt before)*(points-1) + 0.5)
 
 * LEVELS
 meas tran rise_v find v(vsto) when v(en)=0.45 rise=1 from=2.5m

@@ -400,6 +400,17 @@ milliseconds at nanoamps; the search's decisions, 20 ms after each strap step, s
 disturbance. The trim step row stays open at every corner with these figures; the ranges are
 met.
 
+Cycle verdict rounding
+----------------------
+
+In the CI run of commit 0483e56 the cycle at fast read function 0 although en rose once at
+0.9996 V and fell once at 0.9099 V and the rail connected and was cut. The verdict counted edges
+as the mean of an edge vector times its length, which over 22591 intervals gave
+0.9999999999999999, and its test 'rises eq 1' failed. Earlier runs passed only because their
+point counts happened to give exact products. The counts are now rounded to whole edges, and
+tests/cases/meas_cycle_inexact.sp runs the clean cycle at a step that gives such a point count
+(it read ok 0 with the old verdict and reads 1 now).
+
 Divider study
 -------------
 

@@ -19,6 +19,7 @@ ERROR = re.compile(r"(?im)^\s*error|failed!|no such vector|is not available")
 # measurement must fail rather than print a figure.
 CASES_TABLE = [
     ("meas_cycle_clean.sp", {"ok": (1, 0), "enable_edges": (2, 0), "rise_v": (1.000, 0.0005), "fall_v": (0.900, 0.0005)}),
+    ("meas_cycle_inexact.sp", {"ok": (1, 0), "enable_edges": (2, 0)}),
     ("meas_cycle_chatter.sp", {"ok": (0, 0), "enable_edges": (4, 0)}),
     ("meas_cycle_stuck.sp", {"ok": (0, 0), "enable_edges": (2, 0)}),
     ("meas_cycle_silent.sp", None),

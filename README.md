@@ -29,43 +29,49 @@ vsto ─┬─────────────┬─────────
 
 ## Results
 
-Figures of the last whole `signoff run signoff/hanto.toml`, with the core (pair, divider and
-trim array) extracted from its layout and the other blocks as schematics. typ is tt 27 C, slow
-ss 0 C with wcs passives, fast ff 70 C with bcs passives. The worst value over the samples and
-conditions of each row is given; `signoff/pending` holds the reason for every miss. A dash means
-that the run gave no value there (an ngspice stop, see the design notes).
+Figures of the last whole `signoff run signoff/hanto.toml` (CI run of commit 0483e56, in a fresh
+clone), with the core (pair, divider and trim array) extracted from its layout and the other
+blocks as schematics. typ is tt 27 C, slow ss 0 C with wcs passives, fast ff 70 C with bcs
+passives; the code sweep rows are read at 27 C at each process corner. The worst value over the
+samples and conditions of each row is given; `signoff/pending` holds the reason for every miss.
+A dash means that the run gave no value there (an ngspice stop, see the design notes).
 
 | Row | Limit | typ | slow | fast | Verdict |
 |---|---|---|---|---|---|
-| function_typical, function (cycle ok) | 1 | 1 | 1 | 1 | met |
+| function_typical, function (cycle ok) | 1 | 1 | 1 | 0 | fast read 0 in that run, see below |
 | no_chatter (en edges) | 2 | 2 | 2 | 2 | met |
-| trimmed_rise_trip (V, 16 samples) | 0.985 to 1.015 | 0.9909 to 0.9975 | | | met |
-| search_code (codes) | at most 1 | 1 | 2 | 0 | missed at slow |
-| held_rise_trip (V, 0 and 70 C) | 0.940 to 1.060 | 0.907, 1.124 | 0.910, 1.121 | 0.917, 1.135 | missed |
-| trim_step (mV) | at most 9 | - | 30.1 | 9.84 | missed |
-| trim_range_down (mV) | at least 110 | - | 139.5 | 129.4 | no value at typ |
-| trim_range_up (mV) | at least 110 | - | 96.4 | 126.3 | missed at slow |
-| hysteresis (mV) | 70 to 130 | 98.7 | 121.0 | 94.9 | met |
-| gmin_invariance (mV) | at most 1 | 0.07 | 0.33 | 0.004 | met |
+| trimmed_rise_trip (V, 16 samples) | 0.985 to 1.015 | 0.9900 to 0.9983 | | | met |
+| search_code (codes) | at most 1 | 1 | 3 | 0 | missed at slow |
+| held_rise_trip (V, 0 and 70 C) | 0.940 to 1.060 | 0.907, 1.124 | 0.913, 1.121 | 0.917, 1.134 | missed |
+| trim_step (mV) | at most 9 | 9.30 | 10.30 | 9.61 | missed |
+| trim_range_down (mV) | at least 110 | 128.9 | 128.9 | 128.9 | met |
+| trim_range_up (mV) | at least 110 | 121.3 | 118.8 | 124.6 | met |
+| hysteresis (mV) | 70 to 130 | 101.0 | 127.3 | 94.8 | met |
+| gmin_invariance (mV) | at most 1 | 0.07 | 0.28 | 0.002 | met |
 | untrimmed_sigma (V, 16 samples) | reported | - | | | no value (2 samples stopped) |
-| fall_response (us) | at most 30 | 51.1 | 73.2 | 9.7 | missed at typ, slow |
+| fall_response (us) | at most 30 | 55.2 | 81.1 | 9.3 | missed at typ, slow |
 | powerup_rail (mV, both ramps) | at most 50 | 0.06 | 0.03 | 2.76 | met |
-| powerup_enable (V, both ramps) | at most 0.1 | 0.007 | 0.015 | 0.006 | met |
+| powerup_enable (V, both ramps) | at most 0.1 | 0.007 | 0.014 | 0.006 | met |
 | bias_startup | 1 | 1 | 1 | 1 | met |
-| quiescent (nA at 1.1 V) | at most 20 | 9.87 | | | met |
+| quiescent (nA at 1.1 V) | at most 20 | 9.86 | | | met |
 | header_leakage (nA) | at most 200 | | | 32.6 | stretch, met |
 | header_drop (mV at 0.95 V) | at most 20 | | 10.77 | | stretch, met |
 | model_agreement, logic rows | | | | | not built |
 
-The planted fault (hysteresis switch on the wrong polarity) failed the hysteresis row as it must.
-A whole `.ci/run` in a fresh clone with an empty HOME took 38 minutes on 8 cores, over the
-30 minutes aimed at, because the extracted core simulates about three times slower than its
-schematic. That run ended SIGNOFF PASS for core.toml and SIGNOFF FAIL for hanto.toml, only
-because trim_range_down had no value at typ and was not yet in signoff/pending; it is listed now.
+In that run the cycle at fast did what it must (one rising and one falling edge at 0.9996 and
+0.9099 V, rail connected and cut), but its verdict read 0: the edge count, a mean times the
+number of points, came out as 0.9999999999999999 and failed an exact comparison. The verdict now
+rounds it to whole edges, with a test case at such a point count (tests/cases/meas_cycle_inexact.sp).
+The CI run after that fix is recorded below.
 
-`signoff run signoff/core.toml` on the drawn core alone: KLayout DRC with no violation, netgen
-LVS matched, and trimmed_rise_trip_extracted 0.9887 to 1.0015 V on 16 mismatch samples at typ
-(extracted, last local run), SIGNOFF PASS in CI too. The cell is 184 by 165 um.
+The planted fault (hysteresis switch on the wrong polarity) failed the hysteresis row as it must.
+A whole `.ci/run` in a fresh clone with an empty HOME took CI_MINUTES minutes on 8 cores, over the
+30 minutes aimed at, because the extracted core simulates about three times slower than its
+schematic.
+
+`signoff run signoff/core.toml` on the drawn core alone, in the same CI run: KLayout DRC with no
+violation, netgen LVS matched, and trimmed_rise_trip_extracted 0.9900 to 0.9983 V on 16 mismatch
+samples at typ (extracted), SIGNOFF PASS. The cell is 184 by 165 um.
 
 ![Core layout](doc/core_layout.png)
 
