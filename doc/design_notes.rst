@@ -411,6 +411,17 @@ point counts happened to give exact products. The counts are now rounded to whol
 tests/cases/meas_cycle_inexact.sp runs the clean cycle at a step that gives such a point count
 (it read ok 0 with the old verdict and reads 1 now).
 
+Planted hysteresis fault
+------------------------
+
+The planted circuit fault puts the hysteresis switch's gate on connect in place of its inverse.
+Until the switch's starved drive and the move of casc's trunk it failed the hysteresis row. In
+the CI run of 0483e56 the faulted trips bench read -4.1 mV of hysteresis at fast, a failure, and
+74.6 mV at slow, a pass, and at typ its transient stopped with 'timestep too small' at pa 57 ms
+in, on the falling ramp. signoff counts a run without a value as an error, not a failure, so no
+item of the row went from pass to fail and the fault was not caught. The faulted circuit's stop
+was not traced. The fault stays as it is and stands in signoff/pending.
+
 Divider study
 -------------
 

@@ -166,7 +166,8 @@ stand in signoff/pending with their figures.
        bench then read 2 edges at fast. The thin-oxide switch stays: its leak is 4% of the
        divider's 22 nA at ff, 70 C, and a thick-oxide one stopped a slow cycle numerically.
      - no_chatter and hysteresis at every corner; the planted fault
-       inverted_hysteresis_switch fails the hysteresis row
+       inverted_hysteresis_switch, which failed the hysteresis row until the switch's starved
+       drive and the layout change, and ended in error at typ in the CI run of 0483e56
    * - 21
      - Fall and trips at ss, 0 C: the divider carries only 30 to 50 pA, so the taps settle with
        time constants of up to 37 ms, and a bench that waits 20 ms reads a threshold that is

@@ -64,7 +64,10 @@ number of points, came out as 0.9999999999999999 and failed an exact comparison.
 rounds it to whole edges, with a test case at such a point count (tests/cases/meas_cycle_inexact.sp).
 The CI run after that fix is recorded below.
 
-The planted fault (hysteresis switch on the wrong polarity) failed the hysteresis row as it must.
+The planted circuit fault (hysteresis switch on the wrong polarity) was not caught in that run:
+the trips bench read -4.1 mV of hysteresis at fast and 74.6 mV at slow, and stopped with
+'timestep too small' at typ, so the hysteresis row ended in error rather than failure. It stands
+in `signoff/pending`. The planted layout fault (swapped taps) failed LVS as it must.
 A whole `.ci/run` in a fresh clone with an empty HOME took CI_MINUTES minutes on 8 cores, over the
 30 minutes aimed at, because the extracted core simulates about three times slower than its
 schematic.
