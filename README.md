@@ -29,16 +29,16 @@ vsto ─┬─────────────┬─────────
 
 ## Results
 
-Figures of the last whole `signoff run signoff/hanto.toml` (CI run of commit 0483e56, in a fresh
-clone), with the core (pair, divider and trim array) extracted from its layout and the other
-blocks as schematics. typ is tt 27 C, slow ss 0 C with wcs passives, fast ff 70 C with bcs
+Figures of the last whole `signoff run signoff/hanto.toml` (the CI run of commit d770fd1, in a
+fresh clone), with the core (pair, divider and trim array) extracted from its layout and the
+other blocks as schematics. typ is tt 27 C, slow ss 0 C with wcs passives, fast ff 70 C with bcs
 passives; the code sweep rows are read at 27 C at each process corner. The worst value over the
 samples and conditions of each row is given; `signoff/pending` holds the reason for every miss.
 A dash means that the run gave no value there (an ngspice stop, see the design notes).
 
 | Row | Limit | typ | slow | fast | Verdict |
 |---|---|---|---|---|---|
-| function_typical, function (cycle ok) | 1 | 1 | 1 | 0 | fast read 0 in that run, see below |
+| function_typical, function (cycle ok) | 1 | 1 | 1 | 1 | met |
 | no_chatter (en edges) | 2 | 2 | 2 | 2 | met |
 | trimmed_rise_trip (V, 16 samples) | 0.985 to 1.015 | 0.9900 to 0.9983 | | | met |
 | search_code (codes) | at most 1 | 1 | 3 | 0 | missed at slow |
@@ -58,19 +58,20 @@ A dash means that the run gave no value there (an ngspice stop, see the design n
 | header_drop (mV at 0.95 V) | at most 20 | | 10.77 | | stretch, met |
 | model_agreement, logic rows | | | | | not built |
 
-In that run the cycle at fast did what it must (one rising and one falling edge at 0.9996 and
-0.9099 V, rail connected and cut), but its verdict read 0: the edge count, a mean times the
-number of points, came out as 0.9999999999999999 and failed an exact comparison. The verdict now
-rounds it to whole edges, with a test case at such a point count (tests/cases/meas_cycle_inexact.sp).
-The CI run after that fix is recorded below.
+The CI run before it (commit 0483e56) gave the same figures except function at fast, which read 0
+although the cycle did what it must (one rising and one falling edge at 0.9996 and 0.9099 V, rail
+connected and cut): the verdict's edge count, a mean times the number of points, came out as
+0.9999999999999999 and failed an exact comparison. The verdict now rounds it to whole edges, with
+a test case at such a point count (tests/cases/meas_cycle_inexact.sp).
 
-The planted circuit fault (hysteresis switch on the wrong polarity) was not caught in that run:
+The planted circuit fault (hysteresis switch on the wrong polarity) was not caught in either run:
 the trips bench read -4.1 mV of hysteresis at fast and 74.6 mV at slow, and stopped with
 'timestep too small' at typ, so the hysteresis row ended in error rather than failure. It stands
 in `signoff/pending`. The planted layout fault (swapped taps) failed LVS as it must.
-A whole `.ci/run` in a fresh clone with an empty HOME took CI_MINUTES minutes on 8 cores, over the
-30 minutes aimed at, because the extracted core simulates about three times slower than its
-schematic.
+The whole `.ci/run` of d770fd1 in a fresh clone with an empty HOME took 36 minutes on 8 cores and
+exited 0: SIGNOFF PASS for core.toml and SIGNOFF OPEN for hanto.toml, every failure on the pending
+list. That is over the 30 minutes aimed at, because the extracted core simulates about three
+times slower than its schematic.
 
 `signoff run signoff/core.toml` on the drawn core alone, in the same CI run: KLayout DRC with no
 violation, netgen LVS matched, and trimmed_rise_trip_extracted 0.9900 to 0.9983 V on 16 mismatch
