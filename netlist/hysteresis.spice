@@ -1,7 +1,7 @@
 .subckt hysteresis vsto vss hys en kick nbias
 
 * SWITCH DRIVE
-* The switch closes slowly: its gate falls at 2 to 5 nA from a starved pull-down into about 20 fF,
+* The switch closes slowly: its gate falls at 2 to 5 nA from a starved pull-down into about 18 fF,
 * so the switch takes several microseconds to close. Closed within nanoseconds, it lifted hys by a
 * divider step at once, and cmp was kicked back by 80 mV or more, most likely through the
 * extracted core's 13 fF from hys to casc and the unequal loads of sa and sb: connect fell again
