@@ -28,10 +28,10 @@ RERUN_STEP_S = 5e-6
 SETTLE_WINDOW_S = 20e-3
 
 # TRIP READS
-# Slow reads rise at 0.5 mV/ms after the hold. At 2 mV/ms the taps lagged the node by up to 5 mV
-# at ss and 27 C, by a different amount at each code (design notes, trim sweep), and more at 0 C,
-# which moved the best code that the reads pick by up to two codes from the one that the search,
-# deciding on held levels, finds.
+# Slow reads rise at 0.5 mV/ms after the hold. At 2 mV/ms after a shorter hold, single trip reads
+# at ss and 27 C came out up to 5 mV late, by a different amount at each code (design notes, trim
+# sweep readings). The search decides on held levels, so late reads move the best code away from
+# the one it finds.
 FINE_RATE_V_PER_S = 0.5
 FINE_BELOW_V = 0.015
 FINE_SPAN_V = 0.030

@@ -42,10 +42,10 @@ set mim_caps {
 set ports {vsto vss nbias pbias hys en cmp trim_mode te4 te3 te2 te1 te0}
 set row_ports {cmp XMP2}              ;# port, device whose drain carries its label
 # casc is a divider node that the cascodes' gates hang on, so charge put on it stays for
-# milliseconds and moves the trip. Its trunk sits behind sa's and sb's, which are low-impedance
-# cascode sources, away from te0's, and a spare track keeps it off hys in the divider's channel.
-# Next to te0's trunk it took 5.5 fF, and every step of te0 moved the trip by several mV for
-# milliseconds after it.
+# milliseconds and moves the trip. Its trunk sits behind sa's and sb's, away from te0's, and a
+# spare track keeps it off hys in the divider's channel. Next to te0's trunk it took 5.5 fF, and
+# every step of te0 moved the trip by several mV for milliseconds after it. te0's trunk now sits
+# next to sa's (3.8 fF), which is no quiet node either at a nanoamp a side.
 set spaced_trunks {cs sa sb casc}     ;# a spare trunk slot to the left of each
 set trunks_first {sa sb}              ;# the first trunks after the ports, in this order
 
