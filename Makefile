@@ -58,15 +58,24 @@ test-logic: $(LOGIC_BUILD)/trim_sar_cosim.so
 LAYOUT_BUILD := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# The core is redrawn when its script or the netlists that it follows change; a failed
+# drawing leaves no core.mag behind, so the next make draws it again.
+LAYOUT_CORE := $(LAYOUT_BUILD)/core.mag
+LAYOUT_SOURCES := layout/core.tcl netlist/core.spice netlist/pair.spice netlist/divider.spice \
+	netlist/trim_array.spice
+
 .PHONY: layout layout-png
 
-layout:
+layout: $(LAYOUT_CORE)
+
+$(LAYOUT_CORE): $(LAYOUT_SOURCES)
 	rm -rf $(LAYOUT_BUILD)
 	mkdir -p $(LAYOUT_BUILD)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 \
-		|| { cat $(LAYOUT_BUILD)/magic.log; exit 1; }
-	@if grep -q "^Error" $(LAYOUT_BUILD)/magic.log || ! test -s $(LAYOUT_BUILD)/core.gds; then \
-		cat $(LAYOUT_BUILD)/magic.log; echo "layout: layout/core.tcl failed, see $(LAYOUT_BUILD)/magic.log" >&2; exit 1; fi
+		|| { cat $(LAYOUT_BUILD)/magic.log; rm -f $@; exit 1; }
+	@if grep -q "^Error" $(LAYOUT_BUILD)/magic.log || ! test -s $(LAYOUT_BUILD)/core.gds || ! test -s $@; then \
+		cat $(LAYOUT_BUILD)/magic.log; rm -f $@; \
+		echo "layout: layout/core.tcl failed, see $(LAYOUT_BUILD)/magic.log" >&2; exit 1; fi
 	@grep "core size" $(LAYOUT_BUILD)/magic.log
 
 layout-png: layout
@@ -91,12 +100,12 @@ CORNER ?= typ
 BENCHES := cycle trips untrimmed trimsweep fall powerup iq header search held
 .PHONY: $(addprefix bench-,$(BENCHES)) cycle
 
-$(addprefix bench-,$(BENCHES)): bench-%: $(LOGIC_BUILD)/trim_sar_cosim.so
+$(addprefix bench-,$(BENCHES)): bench-%: $(LOGIC_BUILD)/trim_sar_cosim.so $(LAYOUT_CORE)
 	signoff sim signoff/hanto.toml $* --corner $(CORNER)
 
 # MAIN JOB
 # The power-good cycle at typical, with its plot in build/cycle.png.
-cycle: $(LOGIC_BUILD)/trim_sar_cosim.so
+cycle: $(LOGIC_BUILD)/trim_sar_cosim.so $(LAYOUT_CORE)
 	signoff sim signoff/hanto.toml cycle --corner typ
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plot_cycle.py build/signoff/hanto.sim.cycle/spec/cycle/typ -o build/cycle.png

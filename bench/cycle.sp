@@ -8,6 +8,10 @@ RRADIO vrail 0 10k
 * NODE
 VSRC src 0 PWL(0 0.6 1m {vtest-0.02} 11m {vtest} 14m {vtest})
 
+* TEMPERATURE
+BTEMP probe_temp 0 V=temper
+RTEMP probe_temp 0 1meg
+
 .control
 * CONTROL VARIABLES
 * Made before the first analysis, so that they outlive each transient's own plot.

@@ -18,9 +18,10 @@ WINDOW_V = 0.080
 
 
 def corner_deck(text, corner, bias):
-    if text.count("cornerMOSlv.lib mos_tt") != 1:
-        raise ValueError("the deck must select mos_tt on exactly one line")
-    text = text.replace("cornerMOSlv.lib mos_tt", "cornerMOSlv.lib mos_" + corner)
+    for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
+        if text.count(f"{library} mos_tt") != 1:
+            raise ValueError(f"the deck must select mos_tt from {library} on exactly one line")
+        text = text.replace(f"{library} mos_tt", f"{library} mos_" + corner)
     if bias:
         text = text.replace("../netlist/bias.spice", os.path.abspath(bias))
     return text.replace("../netlist/", os.path.join(ROOT, "netlist") + "/")

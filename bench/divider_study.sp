@@ -1,5 +1,6 @@
 HANTO divider study: code-16 rising trip over temperature at one process corner
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-18 method=gear reltol=1e-4
 
@@ -12,9 +13,9 @@ HANTO divider study: code-16 rising trip over temperature at one process corner
 .include ../netlist/core.spice
 
 * DIVIDER UNDER STUDY
-* 20 equal units, 2 of them between the taps, so there is no threshold or inversion difference
-* and the trip follows the pair's offset. N and k are printed from the two echo lines below and
-* must be edited with the divider. XD1 is the bottom unit and XD10 a unit between the taps.
+* The divider of netlist/divider.spice: 18 units of three kinds, the tap unit alone between the
+* taps. N and k are printed from the two echo lines below and must be edited with the divider.
+* XD1 is the bottom unit and XD9 the tap unit.
 
 * NODE
 VSRC src 0 DC 0 PWL(0 0 10m 0.94 70m 0.94 130m 1.06 190m 0.94)
@@ -37,7 +38,7 @@ CCMP cmp 0 5f $ wire to the Schmitt stage
 
 .control
 save v(vsto) v(cmp) v(xcore.tap_hi) v(xcore.tap_lo) v(xcore.casc)
-+ @n.xcore.xdiv.xd1.nsg13_lv_pmos[ids] @n.xcore.xdiv.xd10.nsg13_lv_pmos[ids]
++ @n.xcore.xdiv.xd1.nsg13_lv_pmos[ids] @n.xcore.xdiv.xd9.nsg13_lv_pmos[ids]
 let failures = 0
 
 foreach t 0 27 70
@@ -54,7 +55,7 @@ foreach t 0 27 70
     let casc_v = 0
     let tap_hi_v = 0
     meas dc i_bottom find @n.xcore.xdiv.xd1.nsg13_lv_pmos[ids] when v(vsto)=1.1
-    meas dc i_tap find @n.xcore.xdiv.xd10.nsg13_lv_pmos[ids] when v(vsto)=1.1
+    meas dc i_tap find @n.xcore.xdiv.xd9.nsg13_lv_pmos[ids] when v(vsto)=1.1
     meas dc casc_v find v(xcore.casc) when v(vsto)=0.75
     meas dc tap_hi_v find v(xcore.tap_hi) when v(vsto)=0.75
     if (i_bottom <= 0) | (abs(i_bottom - i_tap) > 0.02*i_bottom)
@@ -103,7 +104,7 @@ foreach t 0 27 70
   meas tran offset_up find tapdiff when margin=0 fall=1 td=70m
   meas tran offset_down find tapdiff when margin=0 rise=1 td=70m
   meas tran i_start find @n.xcore.xdiv.xd1.nsg13_lv_pmos[ids] at=69m
-  meas tran i_start_tap find @n.xcore.xdiv.xd10.nsg13_lv_pmos[ids] at=69m
+  meas tran i_start_tap find @n.xcore.xdiv.xd9.nsg13_lv_pmos[ids] at=69m
   if (up = 0) | (down = 0) | (i_start <= 0)
     let failures = failures + 1
   else
@@ -130,8 +131,8 @@ let drift_mv = 1000*(trip70 - trip0)
 let uncompensated_mv = 1000*trip27*($offset_70 - $offset_0)/$offset_27
 let cancelled_pct = 100*(1 - drift_mv/uncompensated_mv)
 let offset_mv = 1000*$offset_27
-echo "N = 20"
-echo "k = 2"
+echo "N = 18"
+echo "k = 1"
 echo "trip_0c_v = $&trip0"
 echo "trip_27c_v = $&trip27"
 echo "trip_70c_v = $&trip70"

@@ -27,7 +27,7 @@ let fall_end = 0
 let run_end = 0
 let bottom_end = 0
 
-save v(xdut.gate) v(probe_temp)
+save v(xdut.gate)
 .include bench/trim.inc
 
 * STATIC FALLING THRESHOLD, HOLD AND FAST FALL
@@ -37,9 +37,8 @@ save v(xdut.gate) v(probe_temp)
 * time constants of up to 37 ms, so the holds are 200 ms; elsewhere the divider carries 0.2 nA or
 * more and 40 ms are enough. With 20 ms holds at ss, 0 C the taps were still 3.6 mV away from their
 * static difference, and the delay read 33 us long. The -1 V/ms ramp then starts from the top.
-meas tran temp_now find v(probe_temp) at=14m
 let hold = 40m
-if temp_now lt 10
+if corner_temp lt 10
   let hold = 200m
 end
 let v0 = vtest_level

@@ -6,6 +6,10 @@ HANTO header drop at 100 uA and off-leakage, trimmed
 VSRC src 0 PWL(0 0.6 1m {vtest-0.02} 11m {vtest} 14m {vtest})
 ILOAD vrail 0 PWL(0 0 1 0)
 
+* TEMPERATURE
+BTEMP probe_temp 0 V=temper
+RTEMP probe_temp 0 1meg
+
 .control
 * CONTROL VARIABLES
 * Made before the first analysis, so that they outlive each transient's own plot.

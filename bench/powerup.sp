@@ -6,6 +6,10 @@ HANTO power-up of the node to 0.90 V, trimmed
 VSRC src 0 PWL(0 0.6 1m {vtest-0.02} 11m {vtest} 14m {vtest})
 VPRAMP probe_ramp 0 {ramp_v_per_ms}
 
+* TEMPERATURE
+BTEMP probe_temp 0 V=temper
+RTEMP probe_temp 0 1meg
+
 .control
 * CONTROL VARIABLES
 * Made before the first analysis, so that they outlive each transient's own plot.
@@ -20,7 +24,7 @@ save v(vrail) v(probe_ramp) v(xdut.xana.nbias) v(xdut.xana.xbias.su)
 * RAMP AND HOLD
 * From 0 V to 0.90 V at the row's rate, then held for 20 ms so that a comparator that starts late
 * has settled before the run ends.
-meas tran ramp_rate find v(probe_ramp) at=14m
+meas tran ramp_rate find v(probe_ramp) at=$&trial_end
 let t_top = 0.9m/ramp_rate
 let t_end = t_top + 20m
 alter @VSRC[pwl] = [ 0 0 $&t_top 0.9 $&t_end 0.9 ]

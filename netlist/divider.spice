@@ -1,42 +1,49 @@
 .subckt divider vsto vss tap_hi tap_lo casc hys en
 
 * STACK
-XD1 vss vss n1 n1 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ W/L 144: about 1.5 nA at 1.0 V, typical
-XD2 n1 n1 n2 n2 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ each body on its own source, so all 20 drop the same
-XD3 n2 n2 n3 n3 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ L 0.5u: 36 um2, 0.37 mV sigma
-XD4 n3 n3 n4 n4 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD3
-XD5 n4 n4 n5 n5 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD3
-XD6 n5 n5 n6 n6 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD3
-XD7 n6 n6 n7 n7 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD3
-XD8 n7 n7 n8 n8 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD3
-XD9 n8 n8 tap_lo tap_lo sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD3
-XD10 tap_lo tap_lo n10 n10 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ taps span two of 20 devices (gain 1/10)
-XD11 n10 n10 tap_hi tap_hi sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD10
-XD12 tap_hi tap_hi n12 n12 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD10
-XD13 n12 n12 casc casc sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ top of this device feeds the pair's cascode gates
-XD14 casc casc n14 n14 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD13
-XD15 n14 n14 n15 n15 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD13
-XD16 n15 n15 n16 n16 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD13
-XD17 n16 n16 n17 n17 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD13
-XD18 n17 n17 hys hys sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ same as XD13
-XD19 hys hys n19 n19 sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ shorted by the hysteresis switch while en is high
-XD20 n19 n19 vsto vsto sg13_lv_pmos w=72u l=0.5u ng=2 as=13.7p ad=24.5p ps=72.8u pd=145.4u $ shorted by the hysteresis switch while en is high
+* Three kinds of diode-connected unit share one current, so only their threshold differences
+* stay in the trip: the trip is the node voltage at which the tap unit's Vsg equals the pair's
+* offset. The wide units' threshold falls and the narrow units' rises from ss to ff, so their
+* process shifts cancel, and their temperature slopes cancel the PTAT offset (design notes,
+* divider study). About 50 pA at ss, 0 C, 4.9 nA at tt, 27 C and 1.1 V.
+XD1 vss vss n1 n1 sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ wide unit: 2/0.35 um fingers, the lowest threshold of the three kinds
+XD2 n1 n1 n2 n2 sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61p ps=550.8u pd=549.8u $ narrow unit: 0.15/0.13 um fingers, narrow-width threshold well above the wide unit's
+XD3 n2 n2 n3 n3 sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ as XD1
+XD4 n3 n3 n4 n4 sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61p ps=550.8u pd=549.8u $ as XD2
+XD5 n4 n4 n5 n5 sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ as XD1
+XD6 n5 n5 n6 n6 sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61p ps=550.8u pd=549.8u $ as XD2
+XD7 n6 n6 n7 n7 sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ as XD1
+XD8 n7 n7 tap_lo tap_lo sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61p ps=550.8u pd=549.8u $ as XD2
+XD9 tap_lo tap_lo tap_hi tap_hi sg13_lv_pmos w=20.1u l=0.25u ng=134 as=3.468p ad=3.417p ps=66.64u pd=65.66u $ tap unit: 0.15/0.25 um fingers, weak, so it holds the pair's offset at the trip
+XD10 tap_hi tap_hi n10 n10 sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ wide units and narrow units alternate on both sides of the tap unit
+XD11 n10 n10 n11 n11 sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61p ps=550.8u pd=549.8u $ as XD2
+XD12 n11 n11 casc casc sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ casc: three units above tap_hi, 100 to 130 mV at 0.75 V
+XD13 casc casc n13 n13 sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61p ps=550.8u pd=549.8u $ as XD2
+XD14 n13 n13 n14 n14 sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ as XD1
+XD15 n14 n14 n15 n15 sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61p ps=550.8u pd=549.8u $ as XD2
+XD16 n15 n15 hys hys sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ hys: the switch shorts XD17 and XD18
+XD17 hys hys n17 n17 sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61p ps=550.8u pd=549.8u $ narrow half of the hysteresis section
+XD18 n17 n17 vsto vsto sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ wide half of the hysteresis section
 
 * RAMP COMPENSATION
-* Each tap divides a fast ramp in the stack's ratio: top plate to vsto, bottom plates to vss.
-* Sizes count the tap's own load, read from 100 kHz AC runs of the core with the reference (0.95 V):
-* about 340 fF on tap_lo (mostly the 27x gate) and 50 fF on tap_hi in the schematic, and 35 fF
-* more on tap_hi once drawn. The extracted core divides a fast ramp at 0.45 and 0.55 with en low,
-* as the stack does. en couples into tap_hi alone, by 1.3% of that tap's total, so the tap
-* difference steps by the hysteresis the moment en moves. That is a little more than the
-* hysteresis needs, so with en high a fast fall reads 0.115 of the node against 0.111 static and
-* crosses about 10 mV early from 1.2 V, which keeps any residual error on the early side.
-* A cap from en onto tap_lo as well moved both taps by about 50 mV at once, and the charge for the
-* pair's tail through the 27x side made the comparator read below the trip for a moment, so the
-* header chattered.
-XCTL vsto tap_lo cap_cmim w=37.08u l=37.08u $ 0.45 of the tap_lo total
-XCBL tap_lo vss cap_cmim w=38.55u l=38.55u $ the rest, with the pair's gates
-XCTH vsto tap_hi cap_cmim w=27.33u l=27.33u $ 0.55 of the tap_hi total
-XCEH en tap_hi cap_cmim w=4.2u l=4.2u $ 1.3% of the tap_hi total
-XCBH tap_hi vss cap_cmim w=23.47u l=23.47u $ the rest, with the 1x gate and wires
+* Top plates to vsto, bottom plates to vss, sized from 100 kHz AC runs of the core with the
+* reference at 0.90 V, so that a fast ramp divides as the stack's slope: 0.435 to 0.439 on tap_lo
+* and 0.512 to 0.515 on tap_hi over the three corners, 0.074 to 0.080 between them against a
+* static slope of 0.070 to 0.077. The chord of the stack at the trip is above its slope, so a
+* fast rise trips late.
+* en couples into tap_hi alone, by 0.9% of that tap's total, which is the slope's rise with the
+* top two units shorted: with en high the taps divide a fast fall at 0.083 to 0.090.
+XCTL vsto tap_lo cap_cmim w=36.62u l=36.62u $ with the 27x gate on tap_lo
+XCBL tap_lo vss cap_cmim w=38.99u l=38.99u
+XCTH vsto tap_hi cap_cmim w=25.97u l=25.97u
+XCEH en tap_hi cap_cmim w=3.5u l=3.5u $ 0.9% of the tap_hi total
+XCBH tap_hi vss cap_cmim w=25.08u l=25.08u
+
+* WIRE LOADS (estimates until the three-kind stack is drawn)
+* The units are wide rows of fingers, so the tap and casc wiring runs further than in the
+* drawn equal-unit row.
+CWL tap_lo vss 20f
+CWH tap_hi vss 20f
+CWC casc vss 15f
+CWY hys vss 10f
 .ends divider

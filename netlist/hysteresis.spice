@@ -14,12 +14,13 @@ XMST starve nbias vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd
 XCSW enb vss cap_cmim w=3.5u l=3.5u $ about 18 fF with the switch's gate: 6 us for the full swing at tt
 
 * SWITCH
-* Shorts the top two of the 20 divider devices while en is high, so the taps see 2/18 in place
-* of 2/20 of the node and the falling trip sits 10% below the rising one. A thin-oxide switch
+* Shorts the divider's top wide and narrow unit while en is high. The falling trip comes at the
+* same stack current as the rising one, so the hysteresis is the two units' Vsg at the trip
+* current, 103 to 110 mV over the corners, held by the opposite process shifts of the two kinds. A thin-oxide switch
 * (1/0.13 um) leaks 0.9 nA at Vsg = 0 at ff, 70 C, and with it the sign-off run read 46 mV of
 * hysteresis at typ and 35 mV at fast. The thick-oxide device leaks 4.5 pA there and is still
 * 56 kOhm on at ss, 0 C, 0.9 V.
-XMS hys enb vsto vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ against 66 MOhm of two divider devices
+XMS hys enb vsto vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ against 2 GOhm of the two units at ss, 0 C
 
 * KICK DRIVER
 * The en-coupled tap capacitor in the core is driven through two slow inverters, with edges of

@@ -7,15 +7,18 @@ XMA sa tap_hi cs vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 XMB sb tap_lo cs vss sg13_lv_nmos w=54u l=4u ng=27 as=10.6p ad=10.6p ps=66.6u pd=66.6u $ 27x, same unit finger
 
 * TAIL
-* Five N units from the reference, 2.5 nA at typical and at least 2 nA at ss, 0 C, 0.75 V.
+* Seven N units from the reference, 3.5 nA at typical. The count sets the trim step: a unit is
+* 1/210 of the tail.
 XMT1 cs nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit, narrow and long: 0.5 nA at 128 mV, 9.6 um2
 XMT2 cs nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 XMT3 cs nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 XMT4 cs nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 XMT5 cs nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
+XMT6 cs nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
+XMT7 cs nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 
 * CASCODES
-* Gates on a divider node two devices above tap_hi, which leaves the pair about 0.1 V of Vds at 0.75 V.
+* Gates on a divider node three units above tap_hi, 100 to 130 mV above it at 0.75 V.
 XMCA md casc sa vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, short: low Vgs
 XMCB fo casc sb vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMCA
 
@@ -32,4 +35,13 @@ XMPO fo md vsto vsto sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 XMP2 cmp fo vsto vsto sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L of XMPD, 0.5 um2 gate
 XMN2A cmp nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 XMN2B cmp nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
+
+* WIRE LOADS (estimates until the core is drawn again)
+* From the extraction of the drawn equal-unit core, with sa and sb taken as balanced.
+CWS cs vss 20f
+CWA sa vss 35f
+CWB sb vss 35f
+CWM md vss 11f
+CWF fo vss 7f
+CWO cmp vss 8f
 .ends pair

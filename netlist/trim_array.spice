@@ -16,8 +16,8 @@ XMIPM tmb trim_mode vsto vsto sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=
 XMINM tmb trim_mode vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pull-down of the inverter above, L 0.5u: low leakage
 
 * UNIT SOURCES
-* One P unit is I_N/30, 1/150 of the tail, so a code step moves the pair's offset by
-* 4 nUT/150 (0.95 mV, 8.1 mV at the node) and the 31 units span about +-127 mV at the node.
+* One P unit is I_N/30, 1/210 of the tail, so a code step moves the pair's offset by
+* 4 nUT/210 (0.59 mV), 7.8 to 8.5 mV at the node through the divider's slope of 0.070 to 0.076.
 * The gates sit on the reference's static pbias, so a decision never waits on this array.
 XU4_1 u4 pbias vsto vsto sg13_lv_pmos w=0.15u l=48u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ P unit, same device as the reference diode: 17 pA at 243 mV, 7.2 um2
 XU4_2 u4 pbias vsto vsto sg13_lv_pmos w=0.15u l=48u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as XU4_1
@@ -71,4 +71,12 @@ XSB0 u0 teb0 sb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 * search sees the trip half a step lower and rounds to the nearest code.
 XSHA uh tmb sa vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as XSB0
 XSHB uh trim_mode sb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as XSB0
+
+* WIRE LOADS (estimates until the core is drawn again)
+CWU0 u0 vss 2f
+CWU1 u1 vss 3f
+CWU2 u2 vss 4f
+CWU3 u3 vss 5f
+CWU4 u4 vss 6f
+CWH uh vss 2f
 .ends trim_array
