@@ -78,12 +78,30 @@ $(LAYOUT_CORE): $(LAYOUT_SOURCES)
 		echo "layout: layout/core.tcl failed, see $(LAYOUT_BUILD)/magic.log" >&2; exit 1; fi
 	@grep "core size" $(LAYOUT_BUILD)/magic.log
 
+# EXTRACTION
+# Magic writes one device a finger, and the divider's narrow units have over a thousand fingers
+# each, so the sign-off configurations simulate the extraction with each drawn device's fingers
+# merged into one, as the schematic has them; signoff checks that it matches the schematic and
+# holds Magic's capacitance.
+EXTRACTED := build/extracted/core_merged.spice
+
+.PHONY: extract
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT_CORE) layout/extract.toml tools/merge_fingers.py
+	rm -f build/extracted/core.spice $@
+	signoff extract layout/extract.toml core --to build/extracted
+	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice -o $@
+
 layout-png: layout
 	$(KLAYOUT_PYTHON) tools/plot_layout.py $(LAYOUT_BUILD)/core.gds -o doc/core_layout.png
 
 # TESTS
-.PHONY: test test-search test-bench clean
-test: test-logic test-search test-bench
+.PHONY: test test-search test-bench test-merge clean
+test: test-logic test-search test-bench test-merge
+
+test-merge:
+	$(PYTHON) tests/test_merge.py
 
 test-bench:
 	$(PYTHON) tests/run_bench_tests.py
@@ -109,6 +127,33 @@ cycle: $(LOGIC_BUILD)/trim_sar_cosim.so $(LAYOUT_CORE)
 	signoff sim signoff/hanto.toml cycle --corner typ
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plot_cycle.py build/signoff/hanto.sim.cycle/spec/cycle/typ -o build/cycle.png
+
+# DIVIDER RECORDS
+# The divider's screen, its study deck and its fast-rise check at the three processes, outside CI.
+.PHONY: divider-screen divider-study fast-rise
+divider-screen:
+	$(PYTHON) bench/divider_screen.py
+
+divider-study:
+	$(PYTHON) bench/divider_study.py
+
+fast-rise:
+	mkdir -p build/fast_rise
+	cp tests/cases/.spiceinit build/fast_rise/
+	for corner in ss:wcs tt:typ ff:bcs; do \
+		process=$${corner%%:*}; passives=$${corner##*:}; \
+		sed -e "s/mos_tt/mos_$$process/g" -e "s/cap_typ/cap_$$passives/" -e "s#\.\./netlist/#$(CURDIR)/netlist/#" \
+			bench/fast_rise.sp > build/fast_rise/$$process.sp; \
+		(cd build/fast_rise && $(NGSPICE) -b $$process.sp > $$process.log 2>&1) || { cat build/fast_rise/$$process.log; exit 1; }; \
+		if grep -qi "error\|too small" build/fast_rise/$$process.log; then cat build/fast_rise/$$process.log; exit 1; fi; \
+		echo "$$process:"; grep "^code\|^temp" build/fast_rise/$$process.log; \
+	done
+
+# POWER-UP OVER MISMATCH
+# The power-up bench at slow on eight mismatch samples, outside CI.
+.PHONY: powerup-samples
+powerup-samples: $(LOGIC_BUILD)/trim_sar_cosim.so
+	signoff sim signoff/hanto.toml powerup --corner slow --samples 8 --out build/signoff/powerup_samples
 
 # CROSSINGS
 # Process against temperature, supply and passives, outside the locked corners; CI does not run it.

@@ -4,7 +4,9 @@
 * the end of the trial, so the code ends as the highest one whose rising trip at 27 C lies at or
 * below vtest. The bench's own transients then run at the corner's temperature.
 let trim_temp = 27
-let trial_hold = 3m
+* The hold is the settling of the tap difference to 0.1 mV after a rise to vtest at ss, 27 C
+* (5.4 ms; 1.0 ms at tt), with margin.
+let trial_hold = 6m
 let trial_end = 11m + trial_hold
 let corner_temp = 0
 let code = 0

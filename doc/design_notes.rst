@@ -494,21 +494,23 @@ small-signal ratios agree, or one that carries much more current at the slow cor
 candidate also halved the divider's own mismatch (8.6 mV against 14.3 mV at the node, 40 kit
 mismatch samples of the divider alone, tt, 27 C).
 
-The held trip has had three recorded attempts, all on the schematic:
+Before the three-kind divider below, the held trip had these recorded attempts, all on the
+schematic:
 
 1. The equal-unit divider of the first cut: 0.915 to 0.921 V at 0 C and 1.136 to 1.140 V at
-   70 C over the three corners (first whole sign-off run), against 1.000 V +- 60 mV.
+   70 C over the three corners (first whole sign-off run), against 1.000 V +- 60 mV. The drawn
+   equal-unit core read 0.907 to 0.917 V and 1.121 to 1.134 V (CI run of f036a11, extracted).
 2. The geometry-compensated candidate above in the whole circuit: the drift was cancelled in
    the study deck, but power-up at 10 V/ms raised en to 0.899 V, the slow corner trimmed to a
    0.746 V trip with 317 mV of hysteresis, and the trim range fell to -92/+83 mV.
 3. The same candidate with a second capacitor set (static ratio for en low, slope for en high):
    the rail stayed at 0.06 mV on the fast power-up, but en still rose to 0.120 V and the slow
-   corner showed 569 mV of hysteresis.
+   corner showed 569 mV of hysteresis. This used the same candidate as the second, so it is not
+   a distinct attempt.
 
-The row therefore stays open with the equal-unit divider and its figures of the last run. The
-analysis behind it is the study above: the stack must have equal static and small-signal ratios
-and carry far more than 15 pA at ss and 0 C before geometry compensation can work in the whole
-circuit.
+The candidate failed because a compensating stack is affine: its tap difference is a*V + b(T),
+and with its chord (0.12) below its slope (0.148), b was negative, so a fast ramp divided by
+capacitors at the slope read the trip near 0.81 V. It also carried only 15 pA at ss, 0 C.
 
 DC sweeps near the trip at ss and 0 C are not to be trusted: ngspice returned converged operating
 points whose stack currents differed by up to 100 times, whatever itl2, vntol, reltol, rshunt,

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times by reading, before and after the first netlists, and the cases
+The plan was reviewed five times by reading, before and after the first netlists, and the cases
 below were then taken through the shortest run that shows them. Each row gives the failing case,
 its severity, what was done about it and the run or row that now covers it. Rows marked *open*
 stand in signoff/pending with their figures.
@@ -196,3 +196,54 @@ stand in signoff/pending with their figures.
      - One slow transient in trim mode with a code counter and 100 us strap edges; casc's trunk
        moved away from te0's (0.6 fF). The other benches still start from that operating point.
      - trim_step, trim_range_down, trim_range_up; search_code at slow
+   * - 24
+     - Held trip with a geometry-compensated divider: the stack is affine (tap difference
+       a*V + b), and the first candidate's chord (0.12) lay below its slope (0.148), so b < 0.
+       With ramp capacitors at the slope a 10 V/ms power-up read the trip near 0.81 V, and a
+       second capacitor set switched by en stepped the taps by V times the change of ratio,
+       which a 15 pA stack took hundreds of milliseconds to absorb (569 mV of hysteresis at slow).
+     - blocker
+     - Three-kind stack (tap, wide and narrow units) chosen with b > 0 at the rising trip at
+       every corner (+16.8 mV or more at 0 C in the screen) and 50 pA at ss, 0 C; one capacitor
+       set at the slope. A 10 V/ms rise trips at or above the static trip at every corner and
+       temperature (design notes, three-kind divider).
+     - held_rise_trip, powerup_enable and powerup_rail at every corner; make fast-rise
+   * - 25
+     - Power-up at slow was met only because the benches trimmed at the corner's own
+       temperature. A part trimmed at 27 C had a static trip of 0.913 V at ss, 0 C with the
+       equal-unit divider, 13 mV above the top of the 0.90 V ramp.
+     - major
+     - Every trimmed bench trims at 27 C at its corner's process and measures at the corner's
+       temperature. With the three-kind divider the trip trimmed at 27 C reads 0.988 to 0.992 V
+       at ss, 0 C. The power-up bench at slow also runs on eight mismatch samples outside CI.
+     - powerup_enable and powerup_rail at slow; make powerup-samples
+   * - 26
+     - Hysteresis of a three-kind stack: across a single wide unit it moves from 43 to 101 mV
+       over the corners, because each kind's share of the node moves with process.
+     - blocker
+     - The switch shorts one wide and one narrow unit, whose sum holds at 103 to 110 mV in the
+       screen, and the stack has 18 units so that the section carries about 100 mV.
+     - hysteresis at every corner
+   * - 27
+     - Headroom at ss, 0 C: six wide units above tap_hi left 259 mV for the mirror, the cascode
+       and the input device.
+     - major
+     - The kinds alternate on both sides of the tap unit, which leaves 463 mV above tap_hi at
+       ss, 0 C (screen); casc sits 97 to 130 mV above tap_hi at a 0.75 V node.
+     - function and trim_range_down at slow
+   * - 28
+     - Fast fall with one capacitor set: with the top section shorted the stack's slope rises,
+       so a fall from 1.2 V crosses late; the drawn design's en capacitor at 1.3% of the tap_hi
+       total would make it cross early enough to move the gate first.
+     - major
+     - The en-coupled capacitor is the slope's rise with the section shorted, 0.9% of the
+       tap_hi total: with en high the taps divide a fast fall at 0.083 to 0.090 against a static
+       slope of 0.076 to 0.087.
+     - fall_response at every corner
+   * - 29
+     - CI time: holding every trim trial for the settling at ss, 0 C would add minutes to every
+       trimmed bench.
+     - major
+     - The trials hold 6 ms, above the 5.4 ms that the tap difference takes to settle to 0.1 mV
+       at ss, 27 C, where the trials run. The 27.5 ms at ss, 0 C sets the tester's wait.
+     - CI time in the README
