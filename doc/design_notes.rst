@@ -519,6 +519,263 @@ and reads each trip as the mean of the two crossings of a 2 mV/ms triangle.
 
 The study script has no tests of its own yet; it is a design aid and gates nothing.
 
+Three-kind divider
+------------------
+
+The divider now holds 18 diode-connected sg13_lv PMOS units of three kinds in one stack. A tap
+unit sits alone between the taps, and wide and narrow units alternate on each side of it. All
+units carry one current, so the rising trip is the node voltage at which the tap unit's Vsg
+equals the pair's offset, and it is the sum of every unit's Vsg at that current. The wide
+units' threshold falls and the narrow units' threshold rises from ss to ff, so their process
+shifts cancel in the sum, and their temperature slopes against the tap unit's cancel the PTAT
+offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Units
+     - Device
+     - Fingers
+   * - tap
+     - XD9
+     - 20.1/0.25 um
+     - 134 of 0.15 um
+   * - wide
+     - XD1, 3, 5, 7, 10, 12, 14, 16, 18
+     - 268/0.35 um
+     - 134 of 2 um
+   * - narrow
+     - XD2, 4, 6, 8, 11, 13, 15, 17
+     - 168.3/0.13 um
+     - 1122 of 0.15 um
+
+casc is taken three units above tap_hi, and the hysteresis switch shorts the top wide and
+narrow units (XD17 and XD18).
+
+Screen
+~~~~~~
+
+``bench/divider_screen.py`` ranks stacks from single-device curves. It sweeps diode-connected
+units of 40 finger geometries (0.15 to 2 um by 0.13 to 2 um) at ss, tt and ff and 0, 27 and
+70 C, and reads the pair's offset at code 16 from the pair, the reference and the trim array
+driven by ideal taps: 93.0, 101.8 and 116.0 mV at 0, 27 and 70 C, the same within 0.3 mV at the
+three processes. Trim at 27 C scales the offset, since n UT ln(27 M) stays PTAT at any code.
+For each stack it gives the held trip after a 27 C trim, the code-16 trip, b = D - aV at the
+rising trip, the hysteresis section's Vsg at the trip current and the current at ss, 0 C.
+
+- Two-kind stacks (a tap kind and one other) spread the code-16 trip by 300 mV or more over
+  process.
+- Every three-kind stack that met the screen used the 0.15/0.13 um narrow finger. Wider fingers
+  lose most of the narrow-width shift.
+- At 50 pA at ss, 0 C the narrow units need about 1,000 fingers each, and the smallest passing
+  stacks had about 7,000 fingers in all.
+- With 16 to 19 units the section of one wide and one narrow unit carries close to 100 mV, as
+  the hysteresis needs. Thirteen units, as in the earlier lead, put 147 to 153 mV across it.
+
+The chosen stack, in the screen:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising trip, 0 / 27 / 70 C (V)
+     - Chord D/V at the rising trip
+     - Slope a
+     - b (mV)
+     - Falling trip (V)
+     - Chord and slope at the falling trip
+   * - ss
+     - 0.9939 / 1.0000 / 1.0085
+     - 0.091 / 0.099 / 0.112
+     - 0.074 / 0.075 / 0.077
+     - +16.8 / +23.6 / +35.1
+     - 0.884 / 0.890 / 0.900
+     - 0.102 to 0.125, 0.083 to 0.087
+   * - tt
+     - 0.9985 / 1.0000 / 1.0108
+     - 0.096 / 0.105 / 0.118
+     - 0.068 / 0.070 / 0.072
+     - +28.3 / +35.5 / +46.5
+     - 0.891 / 0.894 / 0.905
+     - 0.108 to 0.132, 0.076 to 0.081
+   * - ff
+     - 1.0038 / 1.0000 / 1.0029
+     - 0.090 / 0.099 / 0.113
+     - 0.071 / 0.073 / 0.077
+     - +19.6 / +26.4 / +36.3
+     - 0.898 / 0.896 / 0.900
+     - 0.101 to 0.126, 0.080 to 0.086
+
+The chord is above the slope everywhere (b > 0), so a fast rise trips late. The stack carries
+50 pA at ss, 0 C at the trip, 4.0 nA at tt, 27 C and 253 nA at ff, 70 C.
+
+Study deck
+~~~~~~~~~~
+
+``python3 bench/divider_study.py`` (code 16, en low, the reference, pair, trim array and
+hysteresis block, trips from 2 mV/ms triangles, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 C (V)
+     - 27 C (V)
+     - 70 C (V)
+     - Drift cancelled
+     - Stack current at 1.1 V, 27 C
+   * - ss
+     - 1.0274
+     - 1.0361
+     - 1.0490
+     - 91%
+     - 0.37 nA
+   * - tt
+     - 0.9566
+     - 0.9559
+     - 0.9635
+     - 97%
+     - 4.89 nA
+   * - ff
+     - 1.0321
+     - 1.0307
+     - 1.0378
+     - 98%
+     - 54.0 nA
+
+Trimmed at 27 C that is -8.7 to +12.9 mV over 0 to 70 C at every process, and code 16 lies
+within 1.000 V +- 44 mV at the three corners. casc sits 97 to 130 mV above tap_hi at 0.75 V.
+
+Ramp capacitors
+~~~~~~~~~~~~~~~
+
+One capacitor set, with each tap's top and bottom plates sized from 100 kHz AC runs of the core
+with the reference at 0.90 V, solved for the tap's own loads from two runs with different top
+plates. The taps divide a fast ramp at 0.435 to 0.439 (tap_lo) and 0.512 to 0.515 (tap_hi) over
+the three corners, 0.074 to 0.080 between them. With en high the en-coupled capacitor (0.9% of
+the tap_hi total) and the shorted section give 0.083 to 0.090, against a static slope of 0.076
+to 0.087 with the section shorted.
+
+``bench/fast_rise.sp`` shows the late trip directly: trimmed at 27 C, the node rises at
+10 V/ms from 0 to 1.3 V, and the trip on the ramp is where the tap difference reaches the value
+it had at the static trip (read at 1 mV/ms), so the comparator's delay is left out. One run at
+each process (``make fast-rise``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Static trip, 0 / 27 / 70 C (V)
+     - Later on the 10 V/ms rise by (mV)
+   * - ss, wcs
+     - 11
+     - 0.9927 / 0.9991 / 1.0079
+     - 306 / 295 / 80
+   * - tt
+     - 21
+     - 0.9952 / 0.9965 / 1.0072
+     - 159 / 31 / 1.7
+   * - ff, bcs
+     - 11
+     - 0.9972 / 0.9932 / 0.9967
+     - 1.7 / 0.8 / 0.2
+
+The trip on the fast rise is at or above the static trip at every corner and temperature. At ss
+the taps follow the capacitors' ratio for tens of milliseconds, so the comparator waits for the
+stack to settle.
+
+Settling
+~~~~~~~~
+
+After a 1 ms rise to 1.000 V (code 16, en low) the tap difference is within 0.1 mV of its final
+value after 1.0 ms at tt, 27 C, 5.4 ms at ss, 27 C (cap wcs) and 27.5 ms at ss, 0 C. The
+equal-unit stack was still moving by 1.7 mV of tap difference between 200 and 400 ms at ss,
+0 C. The trim trials of the benches hold for 6 ms at vtest at 27 C. The search bench still
+waits 120 ms after trim mode rises and decides on a 20 ms clock; its wait now has a margin of
+more than four over the settling at ss, 0 C.
+
+Whole circuit
+~~~~~~~~~~~~~
+
+The benches now trim at 27 C at their corner's process and then measure at the corner's
+temperature. One ``signoff sim`` of each bench at each corner, with the core as its schematic
+(estimated wire loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+   * - function, no_chatter
+     - 1, 2
+     - 1, 2
+     - 1, 2
+   * - held_rise_trip, 0 and 70 C (V)
+     - 0.989, 1.000
+     - 0.992, 1.005
+     - 1.002, 1.000
+   * - trimmed_rise_trip, 16 samples (V)
+     - 0.9901 to 0.9970
+     - 0.9909 to 1.0032
+     - 0.9903 to 0.9999
+   * - search_code (codes)
+     - 1
+     - 0
+     - 1
+   * - hysteresis (mV)
+     - 100.7
+     - 104.2
+     - 91.4
+   * - trim_step (mV, at most 9)
+     - 8.73
+     - 8.18
+     - **9.26**
+   * - trim_range_down, trim_range_up (mV)
+     - 124.4, 122.9
+     - 118.1, 116.7
+     - 122.4, 122.7
+   * - fall_response (us, at most 30)
+     - **34.3**
+     - **58.9**
+     - 15.4
+   * - powerup_rail (mV), powerup_enable (V)
+     - 0.06, 0.007
+     - 0.03, 0.014
+     - 2.76, 0.006
+   * - gmin_invariance (mV), untrimmed_sigma (mV)
+     - 0.0004, 24.7
+     -
+     -
+   * - quiescent at 1.1 V (nA)
+     - 16.9
+     -
+     -
+   * - header_drop (mV at 0.95 V), header_leakage (nA)
+     -
+     - 10.8
+     - 32.6
+
+The untrimmed sigma rose from 14 mV to 25 mV: the tap unit's own threshold mismatch moves the
+trip by the stack's gain over it, about 13 times. Code 16 spreads over 44 mV with process, so
+the trim range still covers three sigma at typ, as the trimmed trip on 16 samples shows. The
+quiescent current rose from 9.9 to 16.9 nA with the stack's 4.9 nA and the two tail units.
+
+The seven-unit tail makes a trim unit 1/210 of the tail, so that a code still moves the node by
+about 8 mV through the smaller slope. The largest step at fast, 9.26 mV between codes 30 and 31,
+comes from the steps growing with the code and the bit-0 alternation of the thin-oxide steering
+switches' gate current, which stand in the trim-step note.
+
+Held trip
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is the third distinct attempt at the held trip (the second and third above used one
+candidate). It meets the row on the schematic at every corner. It still has to be shown on the
+drawn core (see the core layout).
+
 Core layout
 -----------
 
@@ -548,11 +805,39 @@ port but cmp and every net shared between bands:
   The cascodes sit next to the trunk bank and the mirror beside them, so md and fo only join
   neighbouring devices. XMN2A starts at the drain of XMP2, and cmp runs over it to the drain of
   XMN2B. The cmp port is labelled on its track at the drain of XMP2 and has no trunk.
-- Divider row: XD1 to XD20, each drawn as two fingers of 36 um (ng=2) in its own nwell with its
-  body on its source, XD10 and XD11 in the middle and the lower and upper stacks interleaved about
-  them. A dummy of the same device sits at each end, so the row holds 44 fingers.
+- Divider block: eleven bands of the three-kind stack, described below.
 - The five MIM capacitors are stacked at the left edge, on Metal5 and TopMetal1, over the two
   columns and the left end of the rows.
+
+The divider is drawn as eleven bands above the stage row, each a row of units with its own
+channel of Metal3 tracks. Each wide unit is two devices of 67 fingers, each narrow unit six
+devices of 187 fingers and the tap unit two devices of 67 fingers, so the drawn fingers add up to
+the netlist's. The devices of a unit are stacked so that neighbours share a guard-ring bar, which
+puts the unit in one nwell tied to its source and lets one Metal2 riser reach a terminal in every
+copy. Eight bands hold one narrow and one wide unit each, and the narrow column changes sides
+from band to band. The tap unit sits in the middle band between the two devices of XD10, the odd
+ninth wide unit, which therefore has two wells of its own. A dummy of each kind closes the block
+at the top and at the bottom. The plan is point-symmetric about the tap unit, so the three kinds
+and the lower and upper stacks have their finger-weighted centroids at one point (104.1,
+191.4 um in the cell). Every unit is diode-connected, so its gate strips are tied to the drains on
+Metal1 and only the first drain of each device rises to the channel, which took the capacitance
+across a narrow unit from 733 to 514 fF. The block is 161 by 151 um, and the core is now 186.8 by
+268.8 um (50225 um2), 69 um taller than the plan's 200 um.
+
+Magic extracts one device a finger, 10887 in all (10316 divider fingers and 466 dummy fingers),
+which ngspice could not run within CI. ``make extract`` therefore runs ``signoff extract`` on
+``layout/extract.toml`` and merges the fingers of each drawn device with ``tools/merge_fingers.py``
+into 64 devices, as the schematic has them (one mismatch draw a unit, summed widths and junction
+areas, every wiring capacitor kept). Both sign-off configurations name that netlist as the core's
+``extracted``, and signoff checks that it matches the schematic and holds Magic's capacitance.
+
+Wiring capacitance of the three-kind layout (``signoff extract``, before the 1% resize of the
+tap_hi capacitors): tap_lo 777 fF in all (88.5 fF to vss, 514 fF across XD8), tap_hi 250 fF (24.5
+fF to vss, 97.9 fF across the tap unit), casc 644 fF, sa 31.2 fF, sb 69.8 fF, cs 48.7 fF, fo 6.7
+fF, md 11.2 fF and cmp 8.1 fF. te0 keeps 0.19 fF to casc, 0.02 fF to tap_lo and 0.01 fF to tap_hi.
+The coupling across the tap unit lowered the fast-ramp division of the taps, so XCTH and XCBH were
+resized on 100 kHz AC runs of the merged extraction. The tables below are from the equal-unit
+layout that came before.
 
 Rows route on Metal3 tracks in a channel above the row, reached by Metal2 risers from every
 terminal; columns leave on Metal3 stubs to the trunks. Dummies are tied to the rail of their row

@@ -3,9 +3,8 @@
 # finger or unit, so a netlist w with ng fingers is w/ng here.
 set input_unit     {w 2 l 4}          ;# XMA, and each finger of XMB (w=54u ng=27)
 set input_fingers  27
-set tail_unit      {w 0.15 l 64}      ;# XMT1 to XMT5
-set tail_units     5
-set divider_unit   {w 36 l 0.5 nf 2}  ;# XD1 to XD20, w=72u ng=2
+set tail_unit      {w 0.15 l 64}      ;# XMT1 to XMT7
+set tail_units     7
 set trim_unit      {w 0.15 l 48}      ;# every P unit of the trim array
 set trim_groups    {u4 16 u3 8 u2 4 u1 2 u0 1}
 set switch_size    {w 0.5 l 0.5}
@@ -24,30 +23,60 @@ set stage_row {
     XMN2B n 0.15 64 1 {cmp nbias vss  vss}
 }
 
+# Divider kinds: finger size, fingers per device, devices per unit, fingers of the dummy.
+# The devices of a unit are stacked with shared guard rings, in one nwell tied to its source.
+set divider_kind(wide)   {{w 2    l 0.35} 67  2 67}  ;# w=268u ng=134
+set divider_kind(narrow) {{w 0.15 l 0.13} 187 6 99}  ;# w=168.3u ng=1122
+set divider_kind(tap)    {{w 0.15 l 0.25} 67  2 67}  ;# w=20.1u ng=134
+set divider_units {
+    1 wide  2 narrow  3 wide  4 narrow  5 wide  6 narrow  7 wide  8 narrow  9 tap
+    10 wide  11 narrow  12 wide  13 narrow  14 wide  15 narrow  16 wide  17 narrow  18 wide
+}
+
 # Divider nodes with names; node k is the source of XDk and the drain of XD(k+1), and the
-# last node is vsto. The placement runs from left to right, with the tap devices in the middle
-# and the lower and upper stacks interleaved.
-set divider_nodes {0 vss 9 tap_lo 11 tap_hi 13 casc 18 hys 20 vsto}
-set divider_order {1 20 3 18 5 16 7 14 9 10 11 12 13 8 15 6 17 4 19 2}
+# last node is vsto.
+set divider_nodes {0 vss 8 tap_lo 9 tap_hi 12 casc 16 hys 18 vsto}
+
+# Divider bands from the bottom up, units from left to right. A number places all of a unit's
+# devices, "unit:count" places some of them, and a kind name places a dummy. The narrow and
+# wide columns swap sides from band to band, and the plan is point-symmetric about the tap
+# unit, so all three kinds have their centroid there. XD10 is the one odd wide unit left, so
+# its two devices flank the tap unit, each in a ring of its own. Lower and upper stacks
+# alternate band by band.
+set divider_plan {
+    {narrow tap wide}
+    {2 1}
+    {18 17}
+    {6 5}
+    {14 13}
+    {10:1 9 10:1}
+    {11 12}
+    {7 8}
+    {15 16}
+    {3 4}
+    {wide tap narrow}
+}
 
 # MIM capacitors: name, w, l, top plate, bottom plate.
 set mim_caps {
-    XCTL 37.08 37.08 vsto tap_lo
-    XCBL 38.55 38.55 tap_lo vss
-    XCTH 27.33 27.33 vsto tap_hi
-    XCEH 4.2   4.2   en tap_hi
-    XCBH 23.47 23.47 tap_hi vss
+    XCTL 36.62 36.62 vsto tap_lo
+    XCBL 38.99 38.99 tap_lo vss
+    XCTH 26.19 26.19 vsto tap_hi
+    XCEH 3.5   3.5   en tap_hi
+    XCBH 24.84 24.84 tap_hi vss
 }
 
 set ports {vsto vss nbias pbias hys en cmp trim_mode te4 te3 te2 te1 te0}
 set row_ports {cmp XMP2}              ;# port, device whose drain carries its label
 # casc is a divider node that the cascodes' gates hang on, so charge put on it stays for
-# milliseconds and moves the trip. Its trunk sits behind sa's and sb's, away from te0's, and a
-# spare track keeps it off hys in the divider's channel. Next to te0's trunk it took 5.5 fF, and
-# every step of te0 moved the trip by several mV for milliseconds after it. te0's trunk now sits
-# next to sa's (3.8 fF), which is no quiet node either at a nanoamp a side.
+# milliseconds and moves the trip. Its trunk sits behind those of sa, sb and the divider's inner
+# nodes, away from te0's (0.2 fF), and it has a spare track beside it in the divider's channels.
+# Next to te0's trunk it took 5.5 fF, and every step of te0 moved the trip by several mV for
+# milliseconds after it. With only sa and sb between them it took 1.4 fF once the taller
+# divider had lengthened both trunks. te0's trunk now sits next to sa's (3.8 fF), which is no
+# quiet node either at a nanoamp a side.
 set spaced_trunks {cs sa sb casc}     ;# a spare trunk slot to the left of each
-set trunks_first {sa sb}              ;# the first trunks after the ports, in this order
+set trunks_first {sa sb n2 n4 n6 n10 n14} ;# the first trunks after the ports, in this order
 
 # RULES AND PITCHES
 set track_pitch   0.5
@@ -84,9 +113,10 @@ proc via1_at {x y {reach 0.15}} {
 
 # The generator's contact on a narrow finger leaves less metal1 than the minimum area, so a
 # pad is added on the side away from the gate.
-proc contact_pad {x y side} {
+proc contact_pad {x y side {half_width 0.15} {half_height 0.15}} {
     set centre [expr {$x + 0.1 * $side}]
-    rect m1 [expr {$centre - 0.15}] [expr {$y - 0.15}] [expr {$centre + 0.15}] [expr {$y + 0.15}]
+    rect m1 [expr {$centre - $half_width}] [expr {$y - $half_height}] \
+        [expr {$centre + $half_width}] [expr {$y + $half_height}]
 }
 
 proc vwire {layer x y1 y2} {
@@ -106,7 +136,11 @@ array set geometry {}
 
 proc device_cell {type params ring} {
     set proc [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set settings [dict merge {nf 1} $params {viagate 0 topc 1 botc 0 doports 1}]
+    set settings [dict merge {nf 1 diode 0} $params {viagate 0 topc 1 botc 0 doports 1}]
+    set diode [dict get $settings diode]
+    dict unset settings diode
+    # A diode's drains are joined by its gate strips, so the generator draws no vias on them.
+    if {$diode} { dict set settings viadrn 0 }
     dict set settings conn_gates [expr {[dict get $settings nf] > 1}]
     dict set settings guard $ring
     # A full-width poly contact on a 0.15 um finger sits too close to the drain and source metal.
@@ -114,6 +148,7 @@ proc device_cell {type params ring} {
     # With a guard ring and no bottom contact the ring's nSD cuts into the gate's pSD enclosure.
     if {$ring} { dict set settings botc 1 }
     set name [string map {. p} "${proc}_w[dict get $settings w]_l[dict get $settings l]_nf[dict get $settings nf]_g$ring"]
+    if {$diode} { append name _d }
     if {[info exists ::geometry($name)]} { return $name }
 
     cellname create $name
@@ -181,8 +216,8 @@ proc place {cell name x y} {
 # A row holds devices side by side, with its nets on metal3 tracks in a channel above it and
 # metal2 risers from every terminal. A column stacks long units, whose ends reach the trunk bank
 # on metal3 stubs. Nets that more than one band uses run on metal4 trunks at the left edge.
-proc device {name type size nets {dummy 0}} {
-    return [dict create name $name type $type size $size nets $nets dummy $dummy]
+proc device {name type size nets {dummy 0} {stack 1}} {
+    return [dict create name $name type $type size $size nets $nets dummy $dummy stack $stack]
 }
 
 proc input_row {} {
@@ -212,21 +247,50 @@ proc divider_node {index} {
     return n$index
 }
 
-proc divider_row {} {
-    set count [lindex $::divider_nodes end-1]
-    set expected {}
-    for {set index 1} {$index <= $count} {incr index} { lappend expected $index }
-    if {[lsort -integer $::divider_order] ne $expected} {
-        error "divider_order must hold each of XD1 to XD$count once"
+proc divider_bands {} {
+    set kinds [array get ::divider_kind]
+    set left {}
+    foreach {index kind} $::divider_units {
+        dict set left $index [lindex [dict get $kinds $kind] 2]
     }
-    set row [list [device DUMC p $::divider_unit {vsto vsto vsto vsto} 1]]
-    foreach index $::divider_order {
-        set drain [divider_node [expr {$index - 1}]]
-        set source [divider_node $index]
-        lappend row [device XD$index p $::divider_unit [list $drain $drain $source $source]]
+    set bands {}
+    set dummies 0
+    array set parts {}
+    foreach plan $::divider_plan {
+        set row {}
+        foreach entry $plan {
+            if {[dict exists $kinds $entry]} {
+                lassign [dict get $kinds $entry] size fingers devices dummy_fingers
+                incr dummies
+                lappend row [device DUM[string toupper [string index $entry 0]]$dummies p \
+                    [dict merge $size [list nf $dummy_fingers diode 1]] {vsto vsto vsto vsto} 1]
+                continue
+            }
+            lassign [split $entry :] index count
+            set kind [dict get $::divider_units $index]
+            lassign [dict get $kinds $kind] size fingers devices
+            set name XD$index
+            if {$count eq ""} {
+                set count [dict get $left $index]
+            } else {
+                incr parts($index)
+                append name _$parts($index)
+            }
+            if {$count < 1 || $count > [dict get $left $index]} {
+                error "divider plan: XD$index has [dict get $left $index] devices left, not $count"
+            }
+            dict incr left $index [expr {-$count}]
+            set drain [divider_node [expr {$index - 1}]]
+            set source [divider_node $index]
+            lappend row [device $name p [dict merge $size [list nf $fingers diode 1]] \
+                [list $drain $drain $source $source] 0 $count]
+        }
+        lappend bands [list row $row $::divider_tracks 1]
     }
-    lappend row [device DUMD p $::divider_unit {vsto vsto vsto vsto} 1]
-    return $row
+    dict for {index count} $left {
+        if {$count != 0} { error "divider plan: XD$index has $count devices left over" }
+    }
+    return $bands
 }
 
 proc trim_row {} {
@@ -330,13 +394,16 @@ proc tail_column {} {
 # A row's track order runs from the devices upwards, with "-" for a spare track and "*" for the
 # row's other nets in name order. The pair's nodes take the ends of a channel or have spare
 # tracks beside them, which keeps them off each other.
+# Every divider band gets the same channel, so the bands keep one pitch, and the taps and casc
+# have a spare track beside them.
+set divider_tracks {tap_lo - tap_hi - casc - *}
 set bands [list \
     [list column [trim_column] pbias vsto] \
     [list column [tail_column] nbias vss] \
     [list row [trim_row] {sa - * - sb}] \
     [list row [input_row] {cs - sa - vss tap_lo tap_hi - sb}] \
     [list row [stage_row] {md - fo - cmp - *}] \
-    [list row [divider_row] {casc - *}] \
+    {*}[divider_bands] \
 ]
 
 array set band_count {}
@@ -406,6 +473,7 @@ cellname create core
 load core
 
 set x_start [q $bank_right]
+puts "trunks, left to right: $trunks"
 
 proc tap_strip {kind x1 x2 y net} {
     if {$kind eq "p"} {
@@ -425,8 +493,44 @@ proc tap_strip {kind x1 x2 y net} {
     stub $net $x $y
 }
 
-proc draw_row {devices y_base order} {
+proc row_width {devices} {
+    set width 0.0
+    set previous ""
+    foreach item $devices {
+        set type [dict get $item type]
+        set cell [device_cell $type [dict get $item size] [expr {$type eq "p"}]]
+        lassign [dict get $::geometry($cell) bbox] bx1 by1 bx2 by2
+        if {$previous ne ""} {
+            set width [expr {$width + (($type eq "p" || $previous eq "p") ? $::well_gap : $::row_gap)}]
+        }
+        set width [expr {$width + $bx2 - $bx1}]
+        set previous $type
+    }
+    return $width
+}
+
+proc stack_step {item shape} {
+    if {[dict get $item stack] < 2} { return 0.0 }
+    return [q [expr {2.0 * [dict get $shape ring_y]}]]
+}
+
+proc stack_height {item shape} {
+    lassign [dict get $shape bbox] bx1 by1 bx2 by2
+    return [expr {$by2 - $by1 + ([dict get $item stack] - 1) * [stack_step $item $shape]}]
+}
+
+# A centred row also centres its devices on one line, so the divider stays point-symmetric
+# when its stacks differ in height.
+proc draw_row {devices y_base order {centred 0}} {
     set x $::x_start
+    set height 0.0
+    if {$centred} {
+        set x [expr {$x + ($::row_span - [row_width $devices]) / 2.0}]
+        foreach item $devices {
+            set cell [device_cell [dict get $item type] [dict get $item size] [expr {[dict get $item type] eq "p"}]]
+            set height [expr {max($height, [stack_height $item $::geometry($cell)])}]
+        }
+    }
     set terminals {}
     set top $y_base
     set has_n 0
@@ -442,31 +546,62 @@ proc draw_row {devices y_base order} {
         }
         set ox [q [expr {$x - $bx1}]]
         set oy [q [expr {$y_base - $by1}]]
-        place $cell [dict get $item name] $ox $oy
+        if {$centred} { set oy [q [expr {$oy + ($height - [stack_height $item $shape]) / 2.0}]] }
+        # Stacked copies share the guard ring bar between them, and their contacts line up, so
+        # one riser joins a terminal in every copy.
+        set copies [dict get $item stack]
+        set step [stack_step $item $shape]
+        set bases {}
+        for {set copy 0} {$copy < $copies} {incr copy} {
+            set name [dict get $item name]
+            if {$copies > 1} { append name _[expr {$copy + 1}] }
+            lappend bases [q [expr {$oy + $copy * $step}]]
+            place $cell $name $ox [lindex $bases end]
+        }
         set x [expr {$ox + $bx2}]
-        set top [expr {max($top, $oy + $by2)}]
+        set top [expr {max($top, [lindex $bases end] + $by2)}]
         if {$type eq "n"} { set has_n 1 }
         set previous $type
 
         lassign [dict get $item nets] drain gate source bulk
         set nf [dict get $shape nf]
         set pitch [dict get $shape pitch]
+        set gate_y [dict get $shape gate_y]
         set cy [expr {$oy + [dict get $shape y0]}]
+        # A diode has its gate strips tied to every drain on metal1, as no gate riser fits
+        # between fingers this close, and only its first drain rises to the channel. Risers on
+        # every drain added 40 % to the coupling across a narrow unit. Its narrow sources get a
+        # flat pad, because a square one would come too close to the gate strips.
+        set diode [expr {[dict exists $item size diode] && [dict get $item size diode]}]
+        if {$diode && $gate ne $drain} { error "[dict get $item name] is drawn as a diode but its gate is on $gate" }
         if {[dict exists $::row_ports $drain] && [dict get $::row_ports $drain] eq [dict get $item name]} {
             set label_x($drain) [expr {$ox + [dict get $shape x0]}]
         }
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 ? $source : $drain}]
             set cx [expr {$ox + [dict get $shape x0] + $k * $pitch}]
-            if {[dict get $shape narrow]} { contact_pad $cx $cy [expr {$k == 0 ? -1 : 1}] }
-            lappend terminals [list $net $cx $cy m2]
+            foreach base $bases {
+                set y [expr {$base + [dict get $shape y0]}]
+                if {$diode && $k % 2 == 0} {
+                    rect m1 [expr {$cx - 0.15}] [expr {$base - $gate_y}] [expr {$cx + 0.15}] [expr {$base + $gate_y}]
+                    if {$k == 0} { via1_at $cx $y }
+                } elseif {$diode && [dict get $shape narrow]} {
+                    contact_pad $cx $y 0 0.22 0.105
+                } elseif {[dict get $shape narrow]} {
+                    contact_pad $cx $y [expr {$k == 0 ? -1 : 1}]
+                }
+            }
+            if {!$diode || $k % 2 || $k == 0} { lappend terminals [list $net $cx $cy m2] }
         }
-        lappend terminals [list $gate [expr {$ox + [dict get $shape gate_x]}] \
-            [expr {$oy + [dict get $shape gate_y]}] m1]
+        if {!$diode} {
+            lappend terminals [list $gate [expr {$ox + [dict get $shape gate_x]}] [expr {$oy + $gate_y}] m1]
+        }
         if {$type eq "p"} {
             # The bottom gate contact of a short ringed device is under the metal1 minimum area.
-            rect m1 [expr {$ox - 0.25}] [expr {$oy - [dict get $shape gate_y] - 0.105}] \
-                [expr {$ox + 0.25}] [expr {$oy - [dict get $shape gate_y] + 0.08}]
+            foreach base $bases {
+                rect m1 [expr {$ox - 0.25}] [expr {$base - $gate_y - 0.105}] \
+                    [expr {$ox + 0.25}] [expr {$base - $gate_y + 0.08}]
+            }
             lappend terminals [list $bulk [expr {$ox + [dict get $shape x0] - 0.51}] \
                 [expr {$oy + [dict get $shape ring_y]}] m1]
         }
@@ -634,10 +769,19 @@ proc draw_caps {x y_base} {
 }
 
 # BUILD
+# Centred rows share the width of the widest of them.
+set row_span 0.0
+foreach band $bands {
+    if {[lindex $band 0] eq "row" && [lindex $band 3] eq "1"} {
+        set row_span [expr {max($row_span, [row_width [lindex $band 1]])}]
+    }
+}
+load core
+
 set y 2.0
 foreach band $bands {
     if {[lindex $band 0] eq "row"} {
-        set y [draw_row [lindex $band 1] $y [lindex $band 2]]
+        set y [draw_row [lindex $band 1] $y {*}[lrange $band 2 end]]
     } else {
         set y [draw_column [lindex $band 1] [lindex $band 2] [lindex $band 3] $y]
     }

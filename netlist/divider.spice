@@ -26,24 +26,17 @@ XD17 hys hys n17 n17 sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61p p
 XD18 n17 n17 vsto vsto sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ wide half of the hysteresis section
 
 * RAMP COMPENSATION
-* Top plates to vsto, bottom plates to vss, sized from 100 kHz AC runs of the core with the
-* reference at 0.90 V, so that a fast ramp divides as the stack's slope: 0.435 to 0.439 on tap_lo
-* and 0.512 to 0.515 on tap_hi over the three corners, 0.074 to 0.080 between them against a
-* static slope of 0.070 to 0.077. The chord of the stack at the trip is above its slope, so a
-* fast rise trips late.
+* Top plates to vsto, bottom plates to vss, sized from 100 kHz AC runs of the extracted core with
+* the reference at 0.90 V, so that a fast ramp divides as the stack's slope: 0.428 to 0.436 on
+* tap_lo and 0.508 to 0.510 on tap_hi, 0.074 to 0.080 between them, against a static slope of
+* 0.074 at ss, 0 C, where the capacitors set the division. At ff the stack itself sets it. The
+* wiring across the tap unit (98 fF) and across XD8 (514 fF) counts in these sizes. The chord of
+* the stack at the trip is above its slope, so a fast rise trips late.
 * en couples into tap_hi alone, by 0.9% of that tap's total, which is the slope's rise with the
-* top two units shorted: with en high the taps divide a fast fall at 0.083 to 0.090.
+* top two units shorted: with en high the taps divide a fast fall at 0.086 to 0.090.
 XCTL vsto tap_lo cap_cmim w=36.62u l=36.62u $ with the 27x gate on tap_lo
 XCBL tap_lo vss cap_cmim w=38.99u l=38.99u
-XCTH vsto tap_hi cap_cmim w=25.97u l=25.97u
+XCTH vsto tap_hi cap_cmim w=26.19u l=26.19u
 XCEH en tap_hi cap_cmim w=3.5u l=3.5u $ 0.9% of the tap_hi total
-XCBH tap_hi vss cap_cmim w=25.08u l=25.08u
-
-* WIRE LOADS (estimates until the three-kind stack is drawn)
-* The units are wide rows of fingers, so the tap and casc wiring runs further than in the
-* drawn equal-unit row.
-CWL tap_lo vss 20f
-CWH tap_hi vss 20f
-CWC casc vss 15f
-CWY hys vss 10f
+XCBH tap_hi vss cap_cmim w=24.84u l=24.84u
 .ends divider

@@ -35,13 +35,4 @@ XMPO fo md vsto vsto sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 XMP2 cmp fo vsto vsto sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L of XMPD, 0.5 um2 gate
 XMN2A cmp nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 XMN2B cmp nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
-
-* WIRE LOADS (estimates until the core is drawn again)
-* From the extraction of the drawn equal-unit core, with sa and sb taken as balanced.
-CWS cs vss 20f
-CWA sa vss 35f
-CWB sb vss 35f
-CWM md vss 11f
-CWF fo vss 7f
-CWO cmp vss 8f
 .ends pair

@@ -71,12 +71,4 @@ XSB0 u0 teb0 sb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 * search sees the trip half a step lower and rounds to the nearest code.
 XSHA uh tmb sa vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as XSB0
 XSHB uh trim_mode sb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as XSB0
-
-* WIRE LOADS (estimates until the core is drawn again)
-CWU0 u0 vss 2f
-CWU1 u1 vss 3f
-CWU2 u2 vss 4f
-CWU3 u3 vss 5f
-CWU4 u4 vss 6f
-CWH uh vss 2f
 .ends trim_array
