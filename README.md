@@ -4,7 +4,8 @@ HANTO is a trimmed nanowatt power-good macro for IHP SG13G2. It watches the stor
 an energy-harvesting sensor radio, runs from that node, and connects the transmitter rail `vrail`
 through an sg13_lv PMOS header when the node rises through 1.000 V after trim. It cuts the rail
 again near 0.9 V, before brown-out. An imbalanced subthreshold pair (1:27) compares two taps of a
-diode-connected PMOS divider, a 5-bit trim array moves the trip, the Schmitt stage's own output
+diode-connected PMOS divider of three unit kinds, whose threshold differences cancel the pair's
+PTAT offset drift, a 5-bit trim array moves the trip, the Schmitt stage's own output
 moves a divider tap for hysteresis before the header opens, and the Schmitt stage drives the
 header through a slow turn-on. A successive-approximation search in
 SystemVerilog finds the trim code on a production tester.
@@ -93,9 +94,13 @@ On a fresh machine of this kind (ngspice 45, Verilator, Yosys, Icarus and the IH
 | Command | What it does |
 |---|---|
 | `make cycle` | builds the logic, runs the power-good cycle at typical and writes `build/cycle.png` |
-| `make test` | the project's own tests: the netlist generator, the d_cosim search against a behavioural comparator, the kit cells at transistor level, the search bench's measurement code |
+| `make test` | the project's own tests: the netlist generator, the d_cosim search against a behavioural comparator, the kit cells at transistor level, the benches' measurement code and the finger merge |
 | `make layout` | draws the core (pair, divider and trim array) with Magic into `build/layout/core.mag` and `core.gds` |
 | `make layout-png` | draws the core and redraws its picture, `doc/core_layout.png` |
+| `make extract` | extracts the drawn core with `signoff extract` and merges each device's fingers into `build/extracted/core_merged.spice`, the netlist that both sign-off configurations simulate |
+| `make divider-screen`, `make divider-study` | the divider's screen from single-device curves and its study deck at ss, tt and ff (not in CI) |
+| `make fast-rise` | the divider's trip on a 10 V/ms rise against its static trip at the three processes (not in CI) |
+| `make powerup-samples` | the power-up bench at slow on eight mismatch samples (not in CI) |
 | `make crossings` | runs `crossings/crossings.toml`: process against temperature, a 0.75 V node and passives, outside the locked corners (not in CI) |
 
 `make bench-NAME CORNER=typ` runs one bench at one corner while designing (NAME is one of cycle,
@@ -119,9 +124,9 @@ not built yet.
 | `rtl/` | the trim search in SystemVerilog and its d_cosim wrapper |
 | `logic/` | the Yosys synthesis script |
 | `bench/` | ngspice decks, the search bench and the block benches used while designing |
-| `layout/` | the Magic script that draws the core |
+| `layout/` | the Magic script that draws the core, and the configuration that extracts it |
 | `signoff/` | the locked limits, the configurations (`hanto.toml` for the whole macro with the core extracted, `core.toml` for the drawn core alone) and the pending list |
 | `crossings/` | the configuration of the crossings outside the locked corners |
-| `tools/` | the netlist generator and the plot scripts |
+| `tools/` | the netlist generator, the finger merge of the extraction and the plot scripts |
 | `tests/` | the project's own tests; test inputs in `tests/cases/` |
 | `doc/` | design notes and the design review |
