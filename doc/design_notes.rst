@@ -296,6 +296,11 @@ rows had no value there. What we tried, each on decks copied from failing runs:
 In the last CI run, with the slow driver, the cycle ran through at every corner, but the code
 sweep at typ stopped in three windows and 2 of 16 untrimmed samples stopped.
 
+With the three-kind divider on the drawn core, the CI run of 2a7e987 stopped the untrimmed
+bench's nominal run at typ (14.06 ms in, gmin 1e-15) and 2 of 16 of its mismatch samples, each at
+pa, so gmin_invariance had no value at typ there. Every other bench ran through. The same bench
+on the schematic core ran through with a gmin shift of 0.0004 mV.
+
 Cause found in one of them. The deck of untrimmed sample 5 (tt, its third transient, gmin
 1e-17) was run again with the reference's, the Schmitt stage's and the hysteresis block's nodes
 saved. It stopped at 12.854 ms, as in the sign-off run. 60 us earlier, connect had risen while cmp
@@ -421,6 +426,13 @@ the CI run of 0483e56 the faulted trips bench read -4.1 mV of hysteresis at fast
 in, on the falling ramp. signoff counts a run without a value as an error, not a failure, so no
 item of the row went from pass to fail and the fault was not caught. The faulted circuit's stop
 was not traced. The fault stays as it is and stands in signoff/pending.
+
+With the three-kind divider and the drawn core (fingers merged), the faulted trips bench read
+-3.0 mV of hysteresis at slow, a failure, but at typ and fast its transients had not ended after
+23 minutes of CPU when a run outside CI was stopped; the healthy bench takes about five minutes.
+The faulted circuit shorts the top section until en rises and then opens it, so the comparator
+likely keeps crossing back and forth near the trip. This was not traced, and the fault still
+stands in signoff/pending.
 
 Divider study
 -------------

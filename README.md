@@ -30,61 +30,58 @@ vsto ─┬─────────────┬─────────
 
 ## Results
 
-Figures of the last whole `signoff run signoff/hanto.toml` (the CI run of commit d770fd1, in a
-fresh clone), with the core (pair, divider and trim array) extracted from its layout and the
-other blocks as schematics. typ is tt 27 C, slow ss 0 C with wcs passives, fast ff 70 C with bcs
-passives; the code sweep rows are read at 27 C at each process corner. The worst value over the
-samples and conditions of each row is given; `signoff/pending` holds the reason for every miss.
-A dash means that the run gave no value there (an ngspice stop, see the design notes).
+Figures of the whole `signoff run signoff/hanto.toml` in the CI runs of commits 2a7e987 and
+4cfe2b1 (fresh clones, empty HOME), which differ only in the pending list, with the core (pair, divider and
+trim array) extracted from its layout, fingers merged, and the other blocks as schematics. typ
+is tt 27 C, slow ss 0 C with wcs passives, fast ff 70 C with bcs passives; every trimmed bench
+trims at 27 C at its corner's process and then measures at the corner's temperature, and the code
+sweep rows are read at 27 C. The worst value over the samples and conditions of each row is
+given; `signoff/pending` holds the reason for every miss. A dash means that the run gave no value
+there. signoff's own table labels these rows "on the schematic"; the decks' cells.spice shows the
+core as the merged extraction.
 
 | Row | Limit | typ | slow | fast | Verdict |
 |---|---|---|---|---|---|
 | function_typical, function (cycle ok) | 1 | 1 | 1 | 1 | met |
 | no_chatter (en edges) | 2 | 2 | 2 | 2 | met |
-| trimmed_rise_trip (V, 16 samples) | 0.985 to 1.015 | 0.9900 to 0.9983 | | | met |
-| search_code (codes) | at most 1 | 1 | 3 | 0 | missed at slow |
-| held_rise_trip (V, 0 and 70 C) | 0.940 to 1.060 | 0.907, 1.124 | 0.913, 1.121 | 0.917, 1.134 | missed |
-| trim_step (mV) | at most 9 | 9.30 | 10.30 | 9.61 | missed |
-| trim_range_down (mV) | at least 110 | 128.9 | 128.9 | 128.9 | met |
-| trim_range_up (mV) | at least 110 | 121.3 | 118.8 | 124.6 | met |
-| hysteresis (mV) | 70 to 130 | 101.0 | 127.3 | 94.8 | met |
-| gmin_invariance (mV) | at most 1 | 0.07 | 0.28 | 0.002 | met |
+| trimmed_rise_trip (V, 16 samples) | 0.985 to 1.015 | 0.9905 to 0.9994 | | | met |
+| search_code (codes) | at most 1 | 1 | 0 | 1 | met |
+| held_rise_trip (V, 0 and 70 C) | 0.940 to 1.060 | 0.990, 1.000 | 0.994, 1.005 | 1.002, 1.000 | met |
+| trim_step (mV) | at most 9 | 8.73 | 8.19 | 9.24 | missed at fast |
+| trim_range_down (mV) | at least 110 | 124.7 | 118.5 | 122.6 | met |
+| trim_range_up (mV) | at least 110 | 123.3 | 116.9 | 122.8 | met |
+| hysteresis (mV) | 70 to 130 | 101.8 | 103.2 | 91.6 | met |
+| gmin_invariance (mV) | at most 1 | - | 0.003 | 0.000 | no value at typ (timestep stop at pa) |
 | untrimmed_sigma (V, 16 samples) | reported | - | | | no value (2 samples stopped) |
-| fall_response (us) | at most 30 | 55.2 | 81.1 | 9.3 | missed at typ, slow |
+| fall_response (us) | at most 30 | 54.7 | 41.8 | 21.2 | missed at typ, slow |
 | powerup_rail (mV, both ramps) | at most 50 | 0.06 | 0.03 | 2.76 | met |
 | powerup_enable (V, both ramps) | at most 0.1 | 0.007 | 0.014 | 0.006 | met |
 | bias_startup | 1 | 1 | 1 | 1 | met |
-| quiescent (nA at 1.1 V) | at most 20 | 9.86 | | | met |
+| quiescent (nA at 1.1 V) | at most 20 | 16.86 | | | met |
 | header_leakage (nA) | at most 200 | | | 32.6 | stretch, met |
 | header_drop (mV at 0.95 V) | at most 20 | | 10.77 | | stretch, met |
 | model_agreement, logic rows | | | | | not built |
 
-The CI run before it (commit 0483e56) gave the same figures except function at fast, which read 0
-although the cycle did what it must (one rising and one falling edge at 0.9996 and 0.9099 V, rail
-connected and cut): the verdict's edge count, a mean times the number of points, came out as
-0.9999999999999999 and failed an exact comparison. The verdict now rounds it to whole edges, with
-a test case at such a point count (tests/cases/meas_cycle_inexact.sp).
-
-The planted circuit fault (hysteresis switch on the wrong polarity) was not caught in either run:
-the trips bench read -4.1 mV of hysteresis at fast and 74.6 mV at slow, and stopped with
-'timestep too small' at typ, so the hysteresis row ended in error rather than failure. It stands
-in `signoff/pending`. The planted layout fault (swapped taps) failed LVS as it must.
-The whole `.ci/run` of d770fd1 in a fresh clone with an empty HOME took 36 minutes on 8 cores and
-exited 0: SIGNOFF PASS for core.toml and SIGNOFF OPEN for hanto.toml, every failure on the pending
-list. That is over the 30 minutes aimed at, because the extracted core simulates about three
-times slower than its schematic.
+The divider holds the trip trimmed at 27 C within -10 and +6 mV of 1.000 V from 0 to 70 C at
+every process, against +-60 mV, where the equal-unit divider read 0.907 to 1.134 V. On the
+schematic core the untrimmed sigma was 24.7 mV over 16 samples and gmin_invariance 0.0004 mV
+(`signoff sim`, typ). The planted circuit fault (hysteresis switch on the wrong polarity) is still
+not caught: the faulted trips bench reads -3.0 mV of hysteresis at slow, but its transients at typ
+and fast run on for tens of minutes, and it stands in `signoff/pending`. The planted layout fault
+(swapped taps) fails LVS as it must.
 
 `signoff run signoff/core.toml` on the drawn core alone, in the same CI run: KLayout DRC with no
-violation, netgen LVS matched, and trimmed_rise_trip_extracted 0.9900 to 0.9983 V on 16 mismatch
-samples at typ (extracted), SIGNOFF PASS. The cell is 184 by 165 um.
+violation, netgen LVS matched (96 devices and 13 ports, parallel fingers merged), and
+trimmed_rise_trip_extracted 0.9905 to 0.9994 V on 16 mismatch samples at typ, SIGNOFF PASS. The
+cell is 186.8 by 268.8 um, taller than the plan's 200 um because the divider's narrow units hold
+1122 fingers each.
 
 ![Core layout](doc/core_layout.png)
 
 ![Power-good cycle at typical](doc/cycle_typ.png)
 
-The power-good cycle at typical (schematic, trimmed to code 13, with the 10 kOhm radio load), from
-the cycle bench of that run; `make cycle` redraws it into `build/cycle.png` with
-`tools/plot_cycle.py`.
+The power-good cycle picture is from an earlier CI run with the equal-unit divider; `make cycle`
+redraws it into `build/cycle.png` with `tools/plot_cycle.py`.
 
 ## Running it
 
