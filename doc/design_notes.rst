@@ -776,6 +776,10 @@ trip by the stack's gain over it, about 13 times. Code 16 spreads over 44 mV wit
 the trim range still covers three sigma at typ, as the trimmed trip on 16 samples shows. The
 quiescent current rose from 9.9 to 16.9 nA with the stack's 4.9 nA and the two tail units.
 
+``make powerup-samples`` ran the power-up bench at slow on eight mismatch samples (schematic
+core, each trimmed at 27 C, codes 4 to 16): en stayed below 0.0175 V and the rail below 0.032 mV
+on every sample, against 0.1 V and 50 mV.
+
 The seven-unit tail makes a trim unit 1/210 of the tail, so that a code still moves the node by
 about 8 mV through the smaller slope. The largest step at fast, 9.26 mV between codes 30 and 31,
 comes from the steps growing with the code and the bit-0 alternation of the thin-oxide steering
