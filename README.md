@@ -70,6 +70,11 @@ not caught: the faulted trips bench reads -3.0 mV of hysteresis at slow, but its
 and fast run on for tens of minutes, and it stands in `signoff/pending`. The planted layout fault
 (swapped taps) fails LVS as it must.
 
+In the CI run of 4cfe2b1 (8 cores, empty HOME) core.toml took about 7 minutes and the hanto
+rows 16 minutes. The planted hysteresis fault then reruns the trips bench, whose faulted
+transients at typ and fast run on towards signoff's 30-minute limit, so the whole run takes close
+to an hour, over the 30 minutes aimed at.
+
 `signoff run signoff/core.toml` on the drawn core alone, in the same CI run: KLayout DRC with no
 violation, netgen LVS matched (96 devices and 13 ports, parallel fingers merged), and
 trimmed_rise_trip_extracted 0.9905 to 0.9994 V on 16 mismatch samples at typ, SIGNOFF PASS. The
