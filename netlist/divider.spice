@@ -35,8 +35,8 @@ XD18 n17 n17 vsto vsto sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps
 * en couples into tap_hi alone, by 0.9% of that tap's total, which is the slope's rise with the
 * top two units shorted: with en high the taps divide a fast fall at 0.086 to 0.090.
 XCTL vsto tap_lo cap_cmim w=36.62u l=36.62u $ with the 27x gate on tap_lo
-XCBL tap_lo vss cap_cmim w=38.99u l=38.99u
-XCTH vsto tap_hi cap_cmim w=26.19u l=26.19u
+XCBL tap_lo vss cap_cmim w=38.99u l=38.99u $ the rest of tap_lo: 0.43 of the node
+XCTH vsto tap_hi cap_cmim w=26.19u l=26.19u $ tap_hi at 0.51 of the node, with 98 fF across the tap unit
 XCEH en tap_hi cap_cmim w=3.5u l=3.5u $ 0.9% of the tap_hi total
-XCBH tap_hi vss cap_cmim w=24.84u l=24.84u
+XCBH tap_hi vss cap_cmim w=24.84u l=24.84u $ the rest of tap_hi
 .ends divider
