@@ -14,7 +14,11 @@ let high = 0
 let first_read = 0
 
 save v(en) v(vsto)
-tran 5u 32m 0 5u
+
+* STEP LIMIT
+* 2 us here, where other benches use 5 us: with 5 us about one trip read in twenty stopped with
+* 'timestep too small' as the Schmitt stage snapped (design notes, timestep stops).
+tran 2u 32m 0 2u
 let en_margin = v(en) - 0.5*v(vsto)
 meas tran rough find v(vsto) when en_margin=0 rise=1
 
@@ -22,14 +26,14 @@ meas tran rough find v(vsto) when en_margin=0 rise=1
 let low = rough - 0.03
 let high = rough + 0.01
 alter @VSRC[pwl] = [ 0 0.6 1m $&low 21m $&high 22m $&high ]
-tran 5u 22m 0 5u
+tran 2u 22m 0 2u
 let en_margin = v(en) - 0.5*v(vsto)
 meas tran rise_v find v(vsto) when en_margin=0 rise=1
 let first_read = rise_v
 
 * READ AT GMIN 1E-17
 option gmin=1e-17
-tran 5u 22m 0 5u
+tran 2u 22m 0 2u
 let en_margin = v(en) - 0.5*v(vsto)
 meas tran rise_low_gmin find v(vsto) when en_margin=0 rise=1
 let gmin_shift_mv = 1000*abs(first_read - rise_low_gmin)

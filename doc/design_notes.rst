@@ -328,6 +328,50 @@ in an untrimmed run at typ on 6 mismatch samples with the new switch (``signoff 
 layout), 2 samples still stopped with 'timestep too small' at pa. The rows that the stops void
 stay in signoff/pending.
 
+With the three-kind divider on the drawn core (fingers merged) the untrimmed bench's nominal run
+at typ stopped in the same way on every run, 14.06 ms in, as the Schmitt stage began to snap on
+the rising trip. We looked for the cause with short decks of that bench: one fast ramp through the
+rising trip (0 to 0.9 V in 1 ms, then 20 mV/ms to 1.06 V) on the extracted core, at typ with
+mismatch, one seed a run, two runs at a time, and counted the runs that stopped. A single failing
+deck is no evidence, because every change that we tried, however small, made that one deck run
+through. The counts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the deck
+     - Runs that stopped
+   * - none
+     - 2 of 40, 4 of 80
+   * - the 2.3 fF from cmp to nbias in the extraction moved to vss
+     - 3 of 40
+   * - 100 fF more on nbias
+     - 7 of 40
+   * - trapezoidal integration in place of Gear
+     - 11 of 40
+   * - abstol 1e-14 A in place of 1e-15 A
+     - 16 of 80
+   * - the start-up's XSU replaced by 1 GOhm
+     - 7 of 80
+   * - five times the Schmitt stage's wire estimates
+     - 0 of 40
+   * - 10 fF in place of 2 fF on the Schmitt stage's trigger node
+     - 0 of 80
+   * - a 2.3 by 2.3 um MIM capacitor added on trigger
+     - 2 of 120
+   * - step limit 2 us in place of 5 us
+     - 0 of 80 (1.75 times the run time)
+
+Every stop came as the Schmitt stage regenerated, whose nodes hold 1 to 2 fF while the rest of the
+macro moves over milliseconds. The step reaching that edge sets the outcome: looser tolerances
+(larger steps) stop more often, and a slower edge or a shorter step limit less. The node that
+ngspice names, pa, is where the failed Newton iterations surface, not where the circuit moves
+(pa stayed within 0.1 mV through the edge in a run that passed). No circuit change that we tried
+is a cure. The coupling from cmp into nbias is real, though: it pulled nbias down 1.2% while cmp
+fell before the edge, so the next drawing of the core keeps a vss track between them. The
+untrimmed bench now limits its steps to 2 us, which cleared the stop of its nominal run; other
+benches keep 5 us.
+
 Trim sweep readings
 -------------------
 
