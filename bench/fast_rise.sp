@@ -9,6 +9,7 @@ HANTO divider on a 10 V/ms rise against its static trip, one process corner
 .include ../netlist/bias.spice
 .include ../netlist/pair.spice
 .include ../netlist/trim_array.spice
+.include ../netlist/cascode_buffer.spice
 .include ../netlist/hysteresis.spice
 .include ../netlist/core.spice
 

@@ -17,7 +17,7 @@ XD8 n7 n7 tap_lo tap_lo sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61
 XD9 tap_lo tap_lo tap_hi tap_hi sg13_lv_pmos w=20.1u l=0.25u ng=134 as=3.468p ad=3.417p ps=66.64u pd=65.66u $ tap unit: 0.15/0.25 um fingers, weak, so it holds the pair's offset at the trip
 XD10 tap_hi tap_hi n10 n10 sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ wide units and narrow units alternate on both sides of the tap unit
 XD11 n10 n10 n11 n11 sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61p ps=550.8u pd=549.8u $ as XD2
-XD12 n11 n11 casc casc sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ casc: three units above tap_hi, 100 to 130 mV at 0.75 V
+XD12 n11 n11 casc casc sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ casc: three units above tap_hi, 100 to 130 mV at 0.75 V, loaded only by the cascode buffer's input gate
 XD13 casc casc n13 n13 sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61p ps=550.8u pd=549.8u $ as XD2
 XD14 n13 n13 n14 n14 sg13_lv_pmos w=268u l=0.35u ng=134 as=46.24p ad=45.56p ps=318.2u pd=313.6u $ as XD1
 XD15 n14 n14 n15 n15 sg13_lv_pmos w=168.3u l=0.13u ng=1122 as=28.66p ad=28.61p ps=550.8u pd=549.8u $ as XD2

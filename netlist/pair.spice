@@ -18,7 +18,8 @@ XMT6 cs nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd
 XMT7 cs nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 
 * CASCODES
-* Gates on a divider node three units above tap_hi, 100 to 130 mV above it at 0.75 V.
+* Gates on casc, the cascode buffer's copy of the divider node three units above tap_hi, so
+* their charge stays off the divider.
 XMCA md casc sa vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, short: low Vgs
 XMCB fo casc sb vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMCA
 

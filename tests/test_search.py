@@ -268,7 +268,7 @@ class Deck(unittest.TestCase):
             search.fill("tran @STEP@ @STOP@", {"STEP": "1u"})
 
 
-LEAVES = ("divider", "pair", "trim_array", "bias", "hysteresis", "schmitt", "header")
+LEAVES = ("divider", "pair", "cascode_buffer", "trim_array", "bias", "hysteresis", "schmitt", "header")
 
 
 class Blocks(unittest.TestCase):
@@ -303,7 +303,7 @@ class Blocks(unittest.TestCase):
         self.assertEqual(sorted(files), sorted(["bias.spice", "hysteresis.spice", "schmitt.spice",
                                                 "header.spice", "hanto_analog.spice"]))
         self.assertEqual(files[-1], "hanto_analog.spice")
-        for name in ("core.spice", "divider.spice", "pair.spice", "trim_array.spice"):
+        for name in ("core.spice", "divider.spice", "pair.spice", "cascode_buffer.spice", "trim_array.spice"):
             self.assertNotIn(name, files)
 
     def test_included_file_counts(self):
