@@ -149,6 +149,43 @@ fast-rise:
 		echo "$$process:"; grep "^code\|^temp" build/fast_rise/$$process.log; \
 	done
 
+# TAP SETTLING AND CASCODE BUFFER
+# The tap difference after power-up and after trim-mode entry, with the search's decisions, at ss
+# 0 C, tt 27 C, ff 70 C and ss 27 C; and the cascode buffer's offset and loop gain at the three
+# corners. Neither is in CI.
+.PHONY: settling cascode-buffer
+SETTLING_CORNERS := ss:0:wcs tt:27:typ ff:70:bcs ss:27:wcs
+BUFFER_CORNERS := ss:0:wcs tt:27:typ ff:70:bcs
+
+settling: $(LOGIC_BUILD)/trim_sar_cosim.so
+	mkdir -p build/settling
+	cp tests/cases/.spiceinit build/settling/
+	for corner in $(SETTLING_CORNERS); do \
+		process=$${corner%%:*}; rest=$${corner#*:}; temp=$${rest%%:*}; passives=$${rest#*:}; \
+		sed -e "s/mos_tt/mos_$$process/g" -e "s/cap_typ/cap_$$passives/" -e "s/^\.temp 27/.temp $$temp/" \
+			-e "s#\.\./netlist/#$(CURDIR)/netlist/#" -e "s#\.\./build/#$(CURDIR)/build/#" \
+			bench/settling.sp > build/settling/$${process}_$$temp.sp; \
+		(cd build/settling && $(NGSPICE) -b $${process}_$$temp.sp > $${process}_$$temp.log 2>&1) \
+			|| { cat build/settling/$${process}_$$temp.log; exit 1; }; \
+		if grep -qi "error\|too small" build/settling/$${process}_$$temp.log; then \
+			cat build/settling/$${process}_$$temp.log; exit 1; fi; \
+		echo "$$process, $$temp C:"; grep "^powerup\|^entry\|^edge\|^search" build/settling/$${process}_$$temp.log; \
+	done
+
+cascode-buffer:
+	mkdir -p build/cascode_buffer
+	cp tests/cases/.spiceinit build/cascode_buffer/
+	for corner in $(BUFFER_CORNERS); do \
+		process=$${corner%%:*}; rest=$${corner#*:}; temp=$${rest%%:*}; passives=$${rest#*:}; \
+		sed -e "s/mos_tt/mos_$$process/g" -e "s/cap_typ/cap_$$passives/" -e "s/^\.temp 27/.temp $$temp/" \
+			-e "s#\.\./netlist/#$(CURDIR)/netlist/#" bench/cascode_buffer.sp > build/cascode_buffer/$$process.sp; \
+		(cd build/cascode_buffer && $(NGSPICE) -b $$process.sp > $$process.log 2>&1) \
+			|| { cat build/cascode_buffer/$$process.log; exit 1; }; \
+		if grep -qi "^error\|too small\|failed!" build/cascode_buffer/$$process.log; then \
+			cat build/cascode_buffer/$$process.log; exit 1; fi; \
+		echo "$$process, $$temp C:"; grep "^node" build/cascode_buffer/$$process.log; \
+	done
+
 # POWER-UP OVER MISMATCH
 # The power-up bench at slow on eight mismatch samples, outside CI.
 .PHONY: powerup-samples
