@@ -12,15 +12,20 @@ CODES = 32
 MAX_EXTRA_CODES = 6
 
 # TESTER TIMING
-# The divider's slowest mode has a time constant near 23 ms at ss and 0 C, so the wait after
-# trim mode rises, and the hold before every trip ramp, is 120 ms at every corner. The clock
-# was set five times slower than the slowest decision on half a step at ss and 0 C on the
-# schematic (0.9 ms). With the core extracted, the 5 ms clock let the search at ss and 0 C land
-# four codes off, so the clock is now 20 ms.
+# From bench/settling.sp at ss, 0 C on the schematic (make settling). After trim_mode rises at
+# vtest, releasing the hysteresis, the tap difference is within 0.1 mV of its final value after
+# 47 ms, and its slowest time constant is 15 ms, so the wait is five time constants. A trip read
+# starts from a 1 ms rise, whose slowest time constant is 12 ms, so its hold is 60 ms. After a
+# decision the comparator's swing moves the tap difference by up to 0.3 mV through the input
+# pair's gates, back within 0.02 mV in 5 ms, and decisions took 0.06 ms (1.2 ms at typical,
+# where the last trial lay a small fraction of a step from vtest), so the clock is 5 ms. The
+# 20 ms clock and 120 ms wait used before covered charge that strap edges left on the divider
+# through casc, which the cascode buffer now keeps off it.
 RISE_S = 1e-3
 ENTRY_HOLD_S = 20e-3
-WAIT_S = 120e-3
-CLOCK_PERIOD_S = 20e-3
+WAIT_S = 80e-3
+READ_HOLD_S = 60e-3
+CLOCK_PERIOD_S = 5e-3
 CLOCK_EDGE_S = 10e-9
 CLOCK_EDGES = 5
 STEP_S = 50e-6
@@ -256,7 +261,7 @@ def deck_text(template, root, settings, held, blocks):
         "ROOT": root,
         "COSIM": os.path.join(root, "build", "logic", "trim_sar_cosim.so"),
         "RISE": seconds(RISE_S),
-        "RAMP_START": seconds(RISE_S + WAIT_S),
+        "RAMP_START": seconds(RISE_S + READ_HOLD_S),
         "MODE_TIME": seconds(mode_time),
         "CLOCK_PWL": clock_pwl(first_edge),
         "HELD": 1 if held else 0,
