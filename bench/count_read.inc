@@ -33,8 +33,8 @@ while (edge lt 32) and (sweep_failed eq 0)
       echo "error: edge $&rises came at code $&code_before"
       let sweep_failed = 1
     end
-    * The counter ignores above for about 3.5 mV of node after each step, so an edge within 4 mV
-    * of the one before is above still high when that pause ended, not a trip.
+    * The node stands still while the counter pauses after each step, so an edge within 4 mV of
+    * the one before is above still high when that pause ended, not a trip.
     if edge gt 0
       let previous = trips[edge - 1]
       if trip lt previous + 0.004

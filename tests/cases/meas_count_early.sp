@@ -3,7 +3,7 @@ code-count sweep over a stand-in whose code 0 trips below the hold level
 * pins, with no lag.
 * Trips: 0.75 V plus 8 mV a code, so above is already high during the hold at 0.78 V and the
 * sweep must end with an error.
-VSRC vsto 0 PWL(0 0 1m 0.78 60m 0.78 500m 1.22)
+RSRC src vsto 1
 .include bench/code_counter.inc
 BCODE code 0 V = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0))/(v(vsto) + 1u)
 BABOVE above 0 V = v(vsto)*0.5*(1 + tanh((v(vsto) - (0.75 + 0.008*v(code)))/0.2m))
@@ -17,7 +17,7 @@ let sweep_failed = 0
 let above_hold = 0
 let node_hold = 0
 save v(vsto) v(above) v(above_gated) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 5u 500m 0 5u
+tran 5u 480m 0 5u
 .include bench/count_read.inc
 let trip4 = trips[4]
 let trip20 = trips[20]
