@@ -34,7 +34,7 @@ CWK connect 0 5f
 CWQ kick 0 3f
 
 * STRAP COUPLING
-* te0 onto casc, as the drawn core had it (0.6 fF) when a te0 edge stepped the tap difference.
+* te0 onto casc, 0.6 fF as in an earlier drawn core, where a te0 edge stepped the tap difference.
 .param kick_cap=1e-18
 CKICK te0 casc {kick_cap}
 
