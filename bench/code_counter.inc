@@ -1,9 +1,9 @@
 * CODE COUNTER
 * A ripple counter of toggle flip-flops, clocked by above once the settling hold is over. Its
-* outputs drive the straps at the node's level through 1 kOhm, with 1 ms edges. While any strap
-* moves, and for about 5 ms after, the node stands still and the counter ignores above, so every
-* code is held at a still node until the strap edge and the comparator's swing have settled, and
-* is then read on a 2 mV/ms rise. The pause is a node charged while any strap moves and let down
+* outputs drive the straps at the node's level through 1 kOhm, with 1 ms edges. For 5 to 7.5 ms
+* from each step (longer when more bits change) the node stands still and the counter ignores
+* above, so every code is held at a still node until the strap edge and the comparator's swing
+* have settled, and is then read on a 2 mV/ms rise. The pause is a node charged while any strap moves and let down
 * through 1.5 ms. A sweep whose node kept rising through each step read the codes with bit 0 set
 * early while strap edges left charge on the divider through casc (design notes, trim sweep
 * readings).

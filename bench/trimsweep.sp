@@ -11,11 +11,11 @@ CABOVE above 0 5f
 * rising-trip state and above shows the comparator. The node powers up to 0.78 V, below every
 * code's trip, and holds there for 59 ms while the taps settle. It then rises at 2 mV/ms, and a
 * counter steps the code each time above rises, so the next code's trip lies ahead of the node and
-* above falls again. At each step the node stands still for about 5 ms, three of the taps' slowest
-* time constants at ss, 27 C (bench/settling.sp), so every trip is read from a settled code. The
-* n-th rising edge of above is code n-1's trip. In trim mode the half unit sits on the 27x side,
-* so every trip here lies half a step below the rising trip of en in normal mode; the steps and
-* ranges, which are differences, are the same.
+* above falls again. At each step the node stands still for 5 to 7.5 ms, at least three of the
+* taps' slowest time constants at ss, 27 C (bench/settling.sp), so every trip is read from a
+* settled code. The n-th rising edge of above is code n-1's trip. In trim mode the half unit sits
+* on the 27x side, so every trip here lies half a step below the rising trip of en in normal mode;
+* the steps and ranges, which are differences, are the same.
 * The earlier sweeps read each code in a transient of its own, entered from 0.6 V, whose failed
 * operating point left the node at 0.4 V with 2 mA flowing (design notes, trim sweep readings),
 * and then stepped the code while the node rose. Once the cascode buffer was in, separate
