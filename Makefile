@@ -149,6 +149,25 @@ fast-rise:
 		echo "$$process:"; grep "^code\|^temp" build/fast_rise/$$process.log; \
 	done
 
+# TRIM ARRAY RECORDS
+# The steering switches' group currents at a 0.75 V node and their leakage, at ss 0 C, tt 27 C and
+# ff 70 C; then the MSB transition's spread on 16 mismatch samples at typical. Neither is in CI.
+.PHONY: trim-switches msb-sigma
+trim-switches:
+	mkdir -p build/trim_switches
+	cp tests/cases/.spiceinit build/trim_switches/
+	for corner in ss:0:wcs tt:27:typ ff:70:bcs; do \
+		process=$${corner%%:*}; rest=$${corner#*:}; temp=$${rest%%:*}; passives=$${rest#*:}; \
+		sed -e "s/mos_tt/mos_$$process/g" -e "s/cap_typ/cap_$$passives/" -e "s/^\.temp 27/.temp $$temp/" \
+			-e "s#\.\./netlist/#$(CURDIR)/netlist/#" bench/trim_switches.sp > build/trim_switches/$$process.sp; \
+		(cd build/trim_switches && $(NGSPICE) -b $$process.sp > $$process.log 2>&1) || { cat build/trim_switches/$$process.log; exit 1; }; \
+		if grep -qi "^error\|too small\|not available" build/trim_switches/$$process.log; then cat build/trim_switches/$$process.log; exit 1; fi; \
+		echo "$$process, $$temp C:"; grep "^node\|^all\|^switches\|^  closed\|^  open\|^  both" build/trim_switches/$$process.log; \
+	done
+
+msb-sigma:
+	signoff sim bench/msb_sigma.toml trimsweep --schematic -j 2 --out build/signoff/msb_sigma
+
 # POWER-UP OVER MISMATCH
 # The power-up bench at slow on eight mismatch samples, outside CI.
 .PHONY: powerup-samples

@@ -1,7 +1,8 @@
 .subckt trim_array vsto vss pbias sa sb te4 te3 te2 te1 te0 trim_mode
 
 * CODE INVERTERS
-* Each bit steers its group with a pair of NMOS switches, so it needs both polarities.
+* A closed switch has its gate at vss, so the sa switch takes teb and the sb switch takes te.
+* The inverters' own thin-oxide gate current is drawn from te and trim_mode, never from sa or sb.
 XMIP0 teb0 te0 vsto vsto sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L 0.5u: low leakage
 XMIN0 teb0 te0 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pull-down of the inverter above, L 0.5u: low leakage
 XMIP1 teb1 te1 vsto vsto sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L 0.5u: low leakage
@@ -55,20 +56,22 @@ XUH1 uhm pbias vsto vsto sg13_lv_pmos w=0.15u l=48u as=0.051p ad=0.051p ps=0.98u
 XUH2 uh pbias uhm vsto sg13_lv_pmos w=0.15u l=48u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ lower of the series pair
 
 * STEERING
-* A set bit sends its group to sa, the 1x (diode) side, which raises the trip. At balance sa and
-* sb sit within millivolts of each other, so an off switch passes next to nothing.
-XSA4 u4 te4 sa vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to the diode side when set
-XSB4 u4 teb4 sb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to the 27x side when clear
-XSA3 u3 te3 sa vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to the diode side when set
-XSB3 u3 teb3 sb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to the 27x side when clear
-XSA2 u2 te2 sa vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to the diode side when set
-XSB2 u2 teb2 sb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to the 27x side when clear
-XSA1 u1 te1 sa vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to the diode side when set
-XSB1 u1 teb1 sb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to the 27x side when clear
-XSA0 u0 te0 sa vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to the diode side when set
-XSB0 u0 teb0 sb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ to the 27x side when clear
+* A set bit sends its group to sa, the 1x (diode) side, which raises the trip. The switches are
+* thick-oxide PMOS with the source on the group's node, closed with the gate at vss. A thin-oxide
+* switch adds its gate current to the side that it feeds (12.6 pA at ff, 70 C against a 36 pA
+* unit), and a thick-oxide NMOS passes almost nothing once sa sits at 0.54 V or more.
+XSA4 sa teb4 u4 vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to the diode side when set; 1 um passes 16 units at ss, 0 C, 0.75 V with 0.18 V left on the units
+XSB4 sb te4 u4 vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to the 27x side when clear
+XSA3 sa teb3 u3 vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XSA4
+XSB3 sb te3 u3 vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XSB4
+XSA2 sa teb2 u2 vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XSA4
+XSB2 sb te2 u2 vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XSB4
+XSA1 sa teb1 u1 vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XSA4
+XSB1 sb te1 u1 vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XSB4
+XSA0 sa teb0 u0 vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XSA4
+XSB0 sb te0 u0 vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XSB4
 * The half unit sits on the diode side in normal mode and on the 27x side in trim mode, so the
 * search sees the trip half a step lower and rounds to the nearest code.
-XSHA uh tmb sa vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as XSB0
-XSHB uh trim_mode sb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as XSB0
+XSHA sa trim_mode uh vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ closed while trim_mode is low
+XSHB sb tmb uh vsto sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ closed while trim_mode is high
 .ends trim_array
