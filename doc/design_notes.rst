@@ -197,7 +197,171 @@ tail: 0.984 to 0.991). Two other effects set the largest step at fast:
   where the weak-inversion law of the pair alone would make them shrink by about 5%.
 
 Scaling every unit down by 10% would bring fast under 9 mV but take the range above code 16 at
-typ to 110 mV, on the limit, so the row stays open until the weighting is understood.
+typ to 110 mV, on the limit, so the row stays open until the weighting is understood. The
+weighting came from the steering switches' gate current (next note).
+
+Thick-oxide steering switches
+-----------------------------
+
+The weighting of the note above and the bit-0 alternation of the code sweep came from the
+thin-oxide NMOS steering switches (0.5/0.5 um). A closed switch had about 1 V on its gate, and
+its gate current left through its channel into the side that it fed: 2.3 pA at tt, 27 C and
+12.6 pA at ff, 70 C, against units of 17.6 and 36 pA. Every group then delivered its units plus
+one switch's current, so a step that set bit 0 was a unit plus that current and the MSB step a
+unit less three times it. A thick-oxide NMOS with its source on sa is no cure, because the
+three-kind divider lifts sa to between 0.5 and 0.64 V at ss, 0 C, where even a 10/0.45 um
+sg13_hv_nmos with its gate at the node passes 0.35 pA against a 251 pA group.
+
+The switches are now sg13_hv_pmos devices with the source on the group's node and the body at
+vsto. A closed switch has its gate at vss and an open one has it at vsto, so each bit's sb switch
+takes te and its sa switch takes the inverter's output teb. The half unit's sa switch takes
+trim_mode and its sb switch tmb, which keeps the half unit on the 1x side in normal mode and on
+the 27x side in trim mode. The inverters are still thin-oxide, and their gate current is drawn
+from te and trim_mode. The new devices, which the core layout does not have yet:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Type, W/L
+     - Drain
+     - Gate
+     - Source
+     - Body
+   * - XSA4 to XSA0
+     - sg13_hv_pmos, 1/0.45 um
+     - sa
+     - teb4 to teb0
+     - u4 to u0
+     - vsto
+   * - XSB4 to XSB0
+     - sg13_hv_pmos, 1/0.45 um
+     - sb
+     - te4 to te0
+     - u4 to u0
+     - vsto
+   * - XSHA
+     - sg13_hv_pmos, 1/0.45 um
+     - sa
+     - trim_mode
+     - uh
+     - vsto
+   * - XSHB
+     - sg13_hv_pmos, 1/0.45 um
+     - sb
+     - tmb
+     - uh
+     - vsto
+
+They replace the twelve sg13_lv_nmos switches, and the inverters keep their sizes and nets.
+
+``make trim-switches`` runs ``bench/trim_switches.sp`` at ss, 0 C, tt, 27 C and ff, 70 C. The
+reference and the array run as operating points with sa and sb held at one level by meters, and
+each group (and the half unit) is sent alone to each side and read against as many reference
+units whose drains sit at that level, as an ideal switch would leave them. The current on a side
+with no group on it, which comes from the switches' drain junctions and does not move with the
+code, is taken off first. The pair's drains sat at 0.27 and 0.35 V at a 0.75 V node at ss, 0 C
+in a transient of the core at code 0, so 0.35 and 0.55 V bracket them there. Worst group over
+both sides and all six groups:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node, pair level
+     - ss, 0 C: ratio, least unit headroom
+     - tt, 27 C
+     - ff, 70 C
+   * - 0.75 V, 0.35 V
+     - 0.9989, 0.195 V
+     - 0.9992, 0.274 V
+     - 1.0016, 0.353 V
+   * - 0.75 V, 0.55 V
+     - 0.9998, 0.181 V
+     - 1.0000, 0.199 V
+     - 1.0010, 0.200 V
+   * - 1.0 V, 0.70 V
+     - 1.0000, 0.299 V
+     - 1.0000, 0.300 V
+     - 1.0013, 0.300 V
+   * - 1.3 V, 0.90 V
+     - 1.0000, 0.400 V
+     - 1.0000, 0.400 V
+     - 1.0015, 0.400 V
+
+The headroom is the node less the group's own node, the drain voltage left on its units. At ss,
+0 C the MSB switch needs about 0.56 V on its source, so 16 units keep at least 0.18 V at a 0.75 V
+node. The ratios below one are the units' own drain conductance at that headroom, and the
+largest ratios at ff, 70 C are the half unit's, whose current is half a unit.
+
+Switch currents at ff, 70 C with code 16 in normal mode (XSA4 closed, XSB4 open), against a unit
+of 35.5 pA at a 1.0 V node and 37.6 pA at 1.3 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - Node 1.0 V, pair 0.70 V
+     - Node 1.3 V, pair 0.90 V
+   * - Gate, closed switch
+     - 0
+     - 0
+   * - Gate, open switch
+     - 0
+     - 0
+   * - Channel, open switch
+     - 4e-7 pA
+     - 6e-9 pA
+   * - GIDL, open switch
+     - 6e-14 pA
+     - 1e-10 pA
+   * - Source junctions on the group's node (both switches)
+     - 0.023 pA (0.07% of a unit)
+     - 0.029 pA (0.08%)
+   * - Drain junction on sa or sb (each switch)
+     - 0.012 pA
+     - 0.015 pA
+
+The kit's sg13_hv_pmos model has its gate-current parameters at zero, so the gate current reads
+zero, and 0.023 pA of source junction current is what joins each group whatever its side. The
+drain junctions put 0.069 pA on each of sa and sb at every code. The thin-oxide switches' 12.6 pA
+was 35% of a unit, and the aim was below 1%.
+
+One ``signoff sim`` of the trimsweep bench at each corner (27 C, schematic core, run
+hv_sweep), against the same bench with the thin-oxide switches (run base_sweep, typ and fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step (mV, at most 9)
+     - Smallest step (mV)
+     - MSB step, 15 to 16 (mV)
+     - Range down (mV, at least 110)
+     - Range up (mV, at least 110)
+   * - typ
+     - 8.39 (8.73 before)
+     - 7.70
+     - 7.91 (7.43 before)
+     - 124.6
+     - 122.0
+   * - slow (ss, 27 C)
+     - 7.99
+     - 7.28
+     - 7.51
+     - 118.2
+     - 116.1
+   * - fast (ff, 27 C)
+     - 8.19 (9.28 before)
+     - 7.59
+     - 7.78 (6.18 before)
+     - 122.7
+     - 119.7
+
+The alternation is gone: the steps now rise smoothly with the code, by 9% from code 0 to code 31
+at typ and slow and by 8% at fast, and the largest steps are those at the top of the code range. That
+growth is therefore not the switches'; its cause has not been traced. In one
+``signoff sim`` at typ (schematic core, run hv_cycle_iq) the cycle bench read function 1 with 2 enable edges (trim code
+21) and the iq bench 16.93 nA at 1.1 V.
 
 Crossings outside the locked corners
 ------------------------------------

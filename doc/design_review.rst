@@ -247,3 +247,20 @@ stand in signoff/pending with their figures.
      - The trials hold 6 ms, above the 5.4 ms that the tap difference takes to settle to 0.1 mV
        at ss, 27 C, where the trials run. The 27.5 ms at ss, 0 C sets the tester's wait.
      - CI time in the README
+   * - 30
+     - Trim step at fast: every closed thin-oxide steering switch put its gate current (12.6 pA
+       at ff, 70 C against a 36 pA unit) into the side that it fed, so bit 0's steps read long,
+       the MSB step short (5.6 to 6.2 mV at fast) and the largest step 9.2 to 9.9 mV.
+     - major
+     - Thick-oxide PMOS steering switches, whose gate current the kit's model gives as zero; a
+       group's code-dependent extra is now its two switches' source junctions, 0.07% of a unit
+       at ff, 70 C (design notes, thick-oxide steering switches).
+     - trim_step, trim_range_down and trim_range_up at every corner; make trim-switches; make
+       msb-sigma
+   * - 31
+     - Thick-oxide NMOS switches at slow: with sa at 0.5 V or more, an sg13_hv_nmos with its
+       gate at the node and its source on sa passes 0.35 pA at most against a 251 pA MSB group.
+     - blocker
+     - The switches are sg13_hv_pmos with the source on the group's node and the gate at vss
+       when closed; 16 units keep at least 0.18 V of drain headroom at a 0.75 V node at ss, 0 C.
+     - make trim-switches; trim_range_down at slow
