@@ -166,7 +166,7 @@ trim-switches:
 	done
 
 msb-sigma:
-	signoff sim bench/msb_sigma.toml trimsweep --schematic -j 2 --out build/signoff/msb_sigma
+	signoff sim bench/msb_sigma.toml msb --schematic -j 2 --out build/signoff/msb_sigma
 
 # POWER-UP OVER MISMATCH
 # The power-up bench at slow on eight mismatch samples, outside CI.

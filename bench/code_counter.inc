@@ -1,11 +1,12 @@
 * CODE COUNTER
 * A ripple counter of toggle flip-flops, clocked by above once the settling hold is over. Its
 * outputs drive the straps at the node's level through 1 kOhm, with 1 ms edges, and the counter
-* ignores above for about 3.5 ms from the start of each step, while the node rises 3.5 mV; the
-* smallest step is about 6 mV. With 100 ns edges, no pause and te0's trunk next to casc's (5.5 fF),
-* above rose again 0.3 mV after every even code; with 100 us edges and no pause, a step from code
-* 25 to 26 at ff drew a second edge halfway (design notes, trim sweep readings). The pause is a
-* node charged while any strap moves and let down through 1 ms.
+* ignores above for about 3.5 ms from the start of each step (5 ms when all five straps move),
+* while the node rises 3.5 to 5 mV; the smallest step is about 6 mV. With 100 ns edges, no pause
+* and te0's trunk next to casc's (5.5 fF), above rose again 0.3 mV after every even code; with
+* 100 us edges and no pause, a step from code 25 to 26 at ff drew a second edge halfway (design
+* notes, trim sweep readings). The pause is a node charged while any strap moves and let down
+* through 1 ms.
 BHOLD 0 hold I = 1e-9*(abs(ddt(v(c4))) + abs(ddt(v(c3))) + abs(ddt(v(c2))) + abs(ddt(v(c1))) + abs(ddt(v(c0))))
 CHOLD hold 0 1n
 RHOLD hold 0 1meg

@@ -42,6 +42,11 @@ CASES_TABLE = [
                              "range_down_mv": (128, 0.05), "range_up_mv": (124, 0.05)}),
     ("meas_count_stall.sp", None),
     ("meas_count_early.sp", None),
+    ("meas_count_pause.sp", None),
+    ("meas_msb_short.sp", {"trip15_v": (0.950, 0.0002), "trip16_v": (0.953, 0.0002), "msb_step_mv": (3, 0.05)}),
+    ("meas_msb_reversed.sp", {"trip15_v": (1.020, 0.0002), "trip16_v": (1.010, 0.0002), "msb_step_mv": (-10, 0.05)}),
+    ("meas_msb_missing.sp", None),
+    ("meas_msb_early.sp", None),
 ]
 
 
