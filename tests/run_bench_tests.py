@@ -31,14 +31,22 @@ CASES_TABLE = [
     ("meas_fall_stuck.sp", None),
     ("meas_fall_header_off.sp", None),
     ("meas_steps_late.sp", {"step_max_mv": (10.5, 0.01), "step_min_mv": (-2, 0.01),
-                            "range_down_mv": (118, 0.01), "range_up_mv": (122.5, 0.01)}),
+                            "range_down_mv": (118, 0.01), "range_up_mv": (122.5, 0.01),
+                            "msb_step_mv": (8, 0.01)}),
     ("meas_steps_early.sp", {"step_max_mv": (12, 0.01), "step_min_mv": (-12, 0.01),
                              "range_down_mv": (130.5, 0.01), "range_up_mv": (100, 0.01)}),
+    ("meas_steps_msb.sp", {"msb_step_mv": (5, 0.01), "step_max_mv": (11, 0.01), "step_min_mv": (5, 0.01),
+                           "range_down_mv": (128, 0.01), "range_up_mv": (120, 0.01)}),
     ("meas_count_known.sp", {"trip4": (0.932, 0.00002), "trip20": (1.064, 0.00002),
                              "step_max_mv": (12, 0.05), "step_min_mv": (8, 0.05),
                              "range_down_mv": (128, 0.05), "range_up_mv": (124, 0.05)}),
     ("meas_count_stall.sp", None),
     ("meas_count_early.sp", None),
+    ("meas_count_pause.sp", None),
+    ("meas_msb_short.sp", {"trip15_v": (0.950, 0.0002), "trip16_v": (0.953, 0.0002), "msb_step_mv": (3, 0.05)}),
+    ("meas_msb_reversed.sp", {"trip15_v": (1.020, 0.0002), "trip16_v": (1.010, 0.0002), "msb_step_mv": (-10, 0.05)}),
+    ("meas_msb_missing.sp", None),
+    ("meas_msb_early.sp", None),
 ]
 
 
