@@ -62,7 +62,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # drawing leaves no core.mag behind, so the next make draws it again.
 LAYOUT_CORE := $(LAYOUT_BUILD)/core.mag
 LAYOUT_SOURCES := layout/core.tcl netlist/core.spice netlist/pair.spice netlist/divider.spice \
-	netlist/trim_array.spice
+	netlist/cascode_buffer.spice netlist/trim_array.spice
 
 .PHONY: layout layout-png
 

@@ -1,5 +1,6 @@
 # SIZES
-# From netlist/pair.spice, netlist/divider.spice and netlist/trim_array.spice. Widths are per
+# From netlist/pair.spice, netlist/divider.spice, netlist/cascode_buffer.spice and
+# netlist/trim_array.spice. Widths are per
 # finger or unit, so a netlist w with ng fingers is w/ng here.
 set input_unit     {w 2 l 4}          ;# XMA, and each finger of XMB (w=54u ng=27)
 set input_fingers  27
@@ -7,7 +8,8 @@ set tail_unit      {w 0.15 l 64}      ;# XMT1 to XMT7
 set tail_units     7
 set trim_unit      {w 0.15 l 48}      ;# every P unit of the trim array
 set trim_groups    {u4 16 u3 8 u2 4 u1 2 u0 1}
-set switch_size    {w 0.5 l 0.5}
+set switch_size    {w 1 l 0.45}      ;# sg13_hv_pmos steering switches
+set buffer_unit    {w 0.5 l 16}       ;# every device of the cascode buffer's amplifier
 set inverter_size  {w 0.3 l 0.5}
 
 # Load and second stage of the pair, one row: name, type, w, l, fingers, drain gate source bulk.
@@ -35,7 +37,7 @@ set divider_units {
 
 # Divider nodes with names; node k is the source of XDk and the drain of XD(k+1), and the
 # last node is vsto.
-set divider_nodes {0 vss 8 tap_lo 9 tap_hi 12 casc 16 hys 18 vsto}
+set divider_nodes {0 vss 8 tap_lo 9 tap_hi 12 casc_tap 16 hys 18 vsto}
 
 # Divider bands from the bottom up, units from left to right. A number places all of a unit's
 # devices, "unit:count" places some of them, and a kind name places a dummy. The narrow and
@@ -68,14 +70,16 @@ set mim_caps {
 
 set ports {vsto vss nbias pbias hys en cmp trim_mode te4 te3 te2 te1 te0}
 set row_ports {cmp XMP2}              ;# port, device whose drain carries its label
-# casc is a divider node that the cascodes' gates hang on, so charge put on it stays for
+# The code and mode inputs enter at the bottom edge, next to the trim array, so their trunks
+# never run past the divider. Run to the top edge they took 0.3 to 2.1 fF from divider nodes.
+set bottom_ports {trim_mode te4 te3 te2 te1 te0}
+# casc_tap is the divider node that the cascode buffer copies, and charge put on it stays for
 # milliseconds and moves the trip. Its trunk sits behind those of sa, sb and the divider's inner
-# nodes, away from te0's (0.2 fF), and it has a spare track beside it in the divider's channels.
+# nodes, away from the te trunks, and it has a spare track beside it in the divider's channels.
 # Next to te0's trunk it took 5.5 fF, and every step of te0 moved the trip by several mV for
-# milliseconds after it. With only sa and sb between them it took 1.4 fF once the taller
-# divider had lengthened both trunks. te0's trunk now sits next to sa's (3.8 fF), which is no
-# quiet node either at a nanoamp a side.
-set spaced_trunks {cs sa sb casc}     ;# a spare trunk slot to the left of each
+# milliseconds after it. te0's trunk sits next to sa's, which is no quiet node either at a
+# nanoamp a side.
+set spaced_trunks {cs sa sb casc casc_tap} ;# a spare trunk slot to the left of each
 set trunks_first {sa sb n2 n4 n6 n10 n14} ;# the first trunks after the ports, in this order
 
 # RULES AND PITCHES
@@ -134,8 +138,11 @@ proc hwire {layer y x1 x2} {
 # read back from the generator's labels.
 array set geometry {}
 
+# Types: n and p are sg13_lv devices, h is an sg13_hv_pmos.
+proc is_p {type} { return [expr {$type in {p h}}] }
+
 proc device_cell {type params ring} {
-    set proc [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set proc [dict get {n sg13_lv_nmos p sg13_lv_pmos h sg13_hv_pmos} $type]
     set settings [dict merge {nf 1 diode 0} $params {viagate 0 topc 1 botc 0 doports 1}]
     set diode [dict get $settings diode]
     dict unset settings diode
@@ -242,6 +249,14 @@ proc stage_row {} {
     return $row
 }
 
+proc buffer_row {} {
+    return [list \
+        [device XBI n $::buffer_unit {d1 casc_tap cb vss}] \
+        [device XBF n $::buffer_unit {casc casc cb vss}] \
+        [device XBPD p $::buffer_unit {d1 d1 vsto vsto}] \
+        [device XBPO p $::buffer_unit {casc d1 vsto vsto}]]
+}
+
 proc divider_node {index} {
     if {[dict exists $::divider_nodes $index]} { return [dict get $::divider_nodes $index] }
     return n$index
@@ -297,11 +312,11 @@ proc trim_row {} {
     set row {}
     set bits {4 3 2 1 0}
     foreach bit $bits {
-        lappend row [device XSA$bit n $::switch_size [list u$bit te$bit sa vss]]
-        lappend row [device XSB$bit n $::switch_size [list u$bit teb$bit sb vss]]
+        lappend row [device XSA$bit h $::switch_size [list sa teb$bit u$bit vsto]]
+        lappend row [device XSB$bit h $::switch_size [list sb te$bit u$bit vsto]]
     }
-    lappend row [device XSHA n $::switch_size {uh tmb sa vss}]
-    lappend row [device XSHB n $::switch_size {uh trim_mode sb vss}]
+    lappend row [device XSHA h $::switch_size {sa trim_mode uh vsto}]
+    lappend row [device XSHB h $::switch_size {sb tmb uh vsto}]
     foreach bit $bits {
         lappend row [device XMIN$bit n $::inverter_size [list teb$bit te$bit vss vss]]
     }
@@ -386,6 +401,9 @@ proc tail_column {} {
     for {set index 1} {$index <= $::tail_units} {incr index} {
         lappend column [device XMT$index n $::tail_unit {cs nbias vss vss}]
     }
+    # The cascode buffer's tail, two units in series
+    lappend column [device XBT1 n $::tail_unit {cb nbias tail vss}]
+    lappend column [device XBT2 n $::tail_unit {tail nbias vss vss}]
     lappend column [device DUMH n $::tail_unit {vss vss vss vss} 1]
     return $column
 }
@@ -396,13 +414,14 @@ proc tail_column {} {
 # tracks beside them, which keeps them off each other.
 # Every divider band gets the same channel, so the bands keep one pitch, and the taps and casc
 # have a spare track beside them.
-set divider_tracks {tap_lo - tap_hi - casc - *}
+set divider_tracks {tap_lo - tap_hi - casc_tap - *}
 set bands [list \
     [list column [trim_column] pbias vsto] \
     [list column [tail_column] nbias vss] \
     [list row [trim_row] {sa - * - sb}] \
     [list row [input_row] {cs - sa - vss tap_lo tap_hi - sb}] \
-    [list row [stage_row] {md - fo - cmp - *}] \
+    [list row [stage_row] {md - fo - cmp - vss *}] \
+    [list row [buffer_row] {casc_tap - d1 - casc - *}] \
     {*}[divider_bands] \
 ]
 
@@ -498,10 +517,10 @@ proc row_width {devices} {
     set previous ""
     foreach item $devices {
         set type [dict get $item type]
-        set cell [device_cell $type [dict get $item size] [expr {$type eq "p"}]]
+        set cell [device_cell $type [dict get $item size] [is_p $type]]
         lassign [dict get $::geometry($cell) bbox] bx1 by1 bx2 by2
         if {$previous ne ""} {
-            set width [expr {$width + (($type eq "p" || $previous eq "p") ? $::well_gap : $::row_gap)}]
+            set width [expr {$width + (([is_p $type] || [is_p $previous]) ? $::well_gap : $::row_gap)}]
         }
         set width [expr {$width + $bx2 - $bx1}]
         set previous $type
@@ -527,7 +546,7 @@ proc draw_row {devices y_base order {centred 0}} {
     if {$centred} {
         set x [expr {$x + ($::row_span - [row_width $devices]) / 2.0}]
         foreach item $devices {
-            set cell [device_cell [dict get $item type] [dict get $item size] [expr {[dict get $item type] eq "p"}]]
+            set cell [device_cell [dict get $item type] [dict get $item size] [is_p [dict get $item type]]]
             set height [expr {max($height, [stack_height $item $::geometry($cell)])}]
         }
     }
@@ -537,11 +556,11 @@ proc draw_row {devices y_base order {centred 0}} {
     set previous ""
     foreach item $devices {
         set type [dict get $item type]
-        set cell [device_cell $type [dict get $item size] [expr {$type eq "p"}]]
+        set cell [device_cell $type [dict get $item size] [is_p $type]]
         set shape $::geometry($cell)
         lassign [dict get $shape bbox] bx1 by1 bx2 by2
         if {$previous ne ""} {
-            set gap [expr {($type eq "p" || $previous eq "p") ? $::well_gap : $::row_gap}]
+            set gap [expr {([is_p $type] || [is_p $previous]) ? $::well_gap : $::row_gap}]
             set x [expr {$x + $gap}]
         }
         set ox [q [expr {$x - $bx1}]]
@@ -594,9 +613,14 @@ proc draw_row {devices y_base order {centred 0}} {
             if {!$diode || $k % 2 || $k == 0} { lappend terminals [list $net $cx $cy m2] }
         }
         if {!$diode} {
-            lappend terminals [list $gate [expr {$ox + [dict get $shape gate_x]}] [expr {$oy + $gate_y}] m1]
+            set gx [expr {$ox + [dict get $shape gate_x]}]
+            lappend terminals [list $gate $gx [expr {$oy + $gate_y}] m1]
+            # The thick-oxide gate contact with its via's metal1 is under the minimum area.
+            if {$type eq "h"} {
+                rect m1 [expr {$gx - 0.3}] [expr {$oy + $gate_y - 0.105}] [expr {$gx + 0.3}] [expr {$oy + $gate_y + 0.105}]
+            }
         }
-        if {$type eq "p"} {
+        if {[is_p $type]} {
             # The bottom gate contact of a short ringed device is under the metal1 minimum area.
             foreach base $bases {
                 rect m1 [expr {$ox - 0.25}] [expr {$base - $gate_y - 0.105}] \
@@ -779,15 +803,18 @@ foreach band $bands {
 load core
 
 set y 2.0
+set trim_top $y
 foreach band $bands {
     if {[lindex $band 0] eq "row"} {
         set y [draw_row [lindex $band 1] $y {*}[lrange $band 2 end]]
     } else {
         set y [draw_column [lindex $band 1] [lindex $band 2] [lindex $band 3] $y]
     }
+    if {[dict get [lindex $band 1 0] name] eq "XSA4"} { set trim_top $y }
 }
 set band_top $y
-set cap_top [draw_caps [expr {$bank_right + 1.0}] 2.0]
+# The capacitors start above the trim row, so no divider trunk runs down beside the te trunks.
+set cap_top [draw_caps [expr {$bank_right + 1.0}] $trim_top]
 
 # TRUNKS AND PORTS
 load core
@@ -795,7 +822,11 @@ foreach net $trunks {
     if {![info exists trunk_low($net)]} { error "trunk $net reaches nothing" }
     set low [expr {$trunk_low($net) - 0.15}]
     set high [expr {$trunk_high($net) + 0.15}]
-    if {[lsearch $ports $net] >= 0} { set high [expr {max($high, $band_top, $cap_top)}] }
+    if {[lsearch $bottom_ports $net] >= 0} {
+        set low 0.0
+    } elseif {[lsearch $ports $net] >= 0} {
+        set high [expr {max($high, $band_top, $cap_top)}]
+    }
     vwire m4 $trunk_x($net) $low $high
 }
 set order 1
@@ -810,8 +841,12 @@ foreach net $ports {
         continue
     }
     set x $trunk_x($net)
-    set high [expr {max($trunk_high($net) + 0.15, $band_top, $cap_top)}]
-    rect m4 [expr {$x - 0.1}] [expr {$high - 0.4}] [expr {$x + 0.1}] [expr {$high}]
+    if {[lsearch $bottom_ports $net] >= 0} {
+        rect m4 [expr {$x - 0.1}] 0.0 [expr {$x + 0.1}] 0.4
+    } else {
+        set high [expr {max($trunk_high($net) + 0.15, $band_top, $cap_top)}]
+        rect m4 [expr {$x - 0.1}] [expr {$high - 0.4}] [expr {$x + 0.1}] [expr {$high}]
+    }
     label $net c m4
     port make $order
     incr order
