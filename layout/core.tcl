@@ -66,6 +66,7 @@ set mim_caps {
     XCTH 26.19 26.19 vsto tap_hi
     XCEH 3.5   3.5   en tap_hi
     XCBH 24.84 24.84 tap_hi vss
+    XCSA 5.4   5.4   sa vss
 }
 
 set ports {vsto vss nbias pbias hys en cmp trim_mode te4 te3 te2 te1 te0}

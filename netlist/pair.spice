@@ -18,9 +18,14 @@ XMT6 cs nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd
 XMT7 cs nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 
 * CASCODES
-* Gates on a divider node three units above tap_hi, 100 to 130 mV above it at 0.75 V.
+* Gates on casc, the cascode buffer's copy of the divider node three units above tap_hi, so
+* their charge stays off the divider.
 XMCA md casc sa vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, short: low Vgs
 XMCB fo casc sb vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMCA
+* sb carries the 27x device's drains and longer wiring: 82 fF of wiring against 37 fF on sa in the
+* extracted core, and about 10 fF more of junction. While casc follows the node, the cascodes'
+* sources follow it too, and that difference drew about 25 pA from one side only.
+XCSA sa vss cap_cmim w=5.4u l=5.4u $ 45 fF; its own wiring adds 11 fF more on sa
 
 * MIRROR
 * Small signal mirror, about 1 nA a side. Its gate load is three 8 um2 devices, a pole of a few us.
