@@ -17,9 +17,4 @@ XMPO casc d1 vsto vsto sg13_lv_pmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1
 XMT1 cb nbias tail vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 XMT2 tail nbias vss vss sg13_lv_nmos w=0.15u l=64u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ N unit
 
-* WIRE LOADS (estimates)
-CWC casc vss 10f
-CWD d1 vss 2f
-CWB cb vss 2f
-CWT casc_tap vss 10f
 .ends cascode_buffer
