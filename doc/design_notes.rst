@@ -1020,8 +1020,10 @@ port but cmp and every net shared between bands:
   4, 2 and 1 units, and the series pair of the half unit) takes pairs of slots mirrored about the
   middle unit, the group with the largest share still to place going next, so every group has its
   centroid at the middle. The single unit of bit 0 is the middle unit.
-- Tail column: XMT1 to XMT5 (0.15/64 um) between two dummies.
-- Switch row: the steering switches and the code inverters of the trim array.
+- Tail column: XMT1 to XMT7 (0.15/64 um) and the cascode buffer's two series units XBT1 and
+  XBT2, between two dummies.
+- Switch row: the twelve thick-oxide steering switches (sg13_hv_pmos 1/0.45 um, in one row with
+  their rings on vsto) and the code inverters of the trim array.
 - Input row: 13 fingers of XMB, XMA, 14 fingers of XMB, with a dummy at each end. One row of 27
   equal fingers cannot be symmetric about a 28th, so the centroid of XMB sits half a finger pitch
   (2.8 um) to the right of XMA.
@@ -1062,6 +1064,54 @@ fF, md 11.2 fF and cmp 8.1 fF. te0 keeps 0.19 fF to casc, 0.02 fF to tap_lo and 
 The coupling across the tap unit lowered the fast-ramp division of the taps, so XCTH and XCBH were
 resized on 100 kHz AC runs of the merged extraction. The tables below are from the equal-unit
 layout that came before.
+
+With the thick-oxide steering switches, the cascode buffer (a row of its four 0.5/16 um devices
+above the stage row) and a sixth MIM capacitor (XCSA on sa), the core is 189.2 by 284.0 um. Three
+changes of the plan keep the strap lines off the divider:
+
+- The code and mode inputs (te4 to te0 and trim_mode) are labelled at the bottom edge, next to the
+  switch row, so their trunks end there. Run up to the top edge beside the divider's trunks, te0
+  took 2.1 fF from n2 and te1 to te4 took 0.28 to 0.55 fF from tap_hi.
+- The capacitors start above the switch row, so no divider trunk runs down beside the te trunks
+  to reach a plate.
+- A vss track separates cmp from the other nets of the stage row. cmp had 2.3 fF to nbias, which
+  pulled nbias down 1.2% while cmp fell before each rising trip.
+
+Largest coupling of each strap line to any divider node (tap_lo, tap_hi, casc_tap, hys and the 14
+inner nodes), from ``signoff extract`` of this layout, fingers merged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Largest coupling to a divider node
+     - To sa
+     - To sb
+   * - te4, te3, te2, te1
+     - below 0.0001 fF
+     - 0.06 fF each
+     - 0.93 to 1.29 fF
+   * - te0
+     - below 0.0001 fF
+     - 3.71 fF
+     - 0.84 fF
+   * - teb4 to teb0
+     - below 0.0001 fF
+     - 0.55 fF each
+     - 0.02 to 0.10 fF
+   * - trim_mode
+     - 0.011 fF (tap_lo)
+     - 0.61 fF
+     - 0.10 fF
+   * - tmb
+     - below 0.0001 fF
+     - 0
+     - 1.86 fF
+
+Every line is below the 0.05 fF that we set for the divider's nodes. The cascode gates' node casc
+(23.6 fF) is the buffer's output and no longer a divider node. sa and sb, which clear within
+microseconds through the cascodes, keep up to 3.7 fF from the strap lines. Their wiring is 47.8 and
+81.3 fF; with XCSA's 45 fF, sa now carries about as much as sb with its 27 drains.
 
 Rows route on Metal3 tracks in a channel above the row, reached by Metal2 risers from every
 terminal; columns leave on Metal3 stubs to the trunks. Dummies are tied to the rail of their row
