@@ -359,9 +359,51 @@ hv_sweep), against the same bench with the thin-oxide switches (run base_sweep, 
 
 The alternation is gone: the steps now rise smoothly with the code, by 9% from code 0 to code 31
 at typ and slow and by 8% at fast, and the largest steps are those at the top of the code range. That
-growth is therefore not the switches'; its cause has not been traced. In one
+growth is therefore not the switches'; its cause has not been traced. The sweep gave the same
+figures at all three corners when it was run again after the change to its reads described under
+the MSB transition (run hv_sweep2). In one
 ``signoff sim`` at typ (schematic core, run hv_cycle_iq) the cycle bench read function 1 with 2 enable edges (trim code
 21) and the iq bench 16.93 nA at 1.1 V.
+
+MSB transition over mismatch
+----------------------------
+
+``make msb-sigma`` runs ``bench/msb_step.sp`` through ``bench/msb_sigma.toml`` at typ on 16
+mismatch samples (signoff's seeds 1 to 16), with the core as its schematic. The deck works in
+trim mode like the code sweep and holds code 15 until above rises. The code then flips to 16
+while the node's source drops 30 mV, so code 16's trip is approached from below at the same
+1 mV/ms however short the MSB step is. The run took 24 minutes on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - MSB step, mean of 16 samples
+     - 8.00 mV
+   * - MSB step, one sigma (2.5 mV aimed at)
+     - **3.37 mV**
+   * - Smallest and largest
+     - -0.23 mV (sample 7), 14.54 mV (sample 11)
+
+The aim is missed, and sample 7 is not monotonic across the MSB. The MSB transition moves 31
+units from one side to the other, so its spread is the square root of 31 times a unit's. A
+one-off operating point of 64 units of each size on mismatch (tt, 27 C, seeds 3 and 7, not kept
+in the project) gave a unit current spread of 5.2% for the 0.15/48 um unit, 1.7% for 0.3/96 um
+and 0.9% for 0.6/192 um, so the narrow width dominates. The 5.2% predicts 2.3 mV for the MSB
+step, below the 3.37 mV of the 16 samples, two of which lie far out. Units of 0.3/96 um would
+bring the estimate to about 0.8 mV, at four times the area of the trim column and of the
+reference's 31 P diodes, which must stay the same device. That change has not been made.
+
+A first run read the MSB step from the code sweep on the same 16 samples. Samples 4 and 16 read
+5.19 and 5.20 mV, where the MSB bench reads 3.59 and 4.53 mV, and sample 7 stopped with an error
+at the step after it. The counter ignores above for about 5 mV of node after a step of all five
+straps, so an MSB step shorter than that was read at the end of the pause, with above already
+high. The code sweep now stops with an error at such an edge
+(``tests/cases/meas_count_pause.sp``). Samples 1 and 2 read the same in both benches, within
+0.1 uV. The sweeps of that run also showed the largest step over mismatch, which the trim_step
+row does not judge: 8.4 to 14.5 mV on the 13 samples whose sweeps were complete and not cut by
+the pause.
 
 Crossings outside the locked corners
 ------------------------------------
