@@ -357,13 +357,13 @@ hv_sweep), against the same bench with the thin-oxide switches (run base_sweep, 
      - 122.7
      - 119.7
 
-The alternation is gone: the steps now rise smoothly with the code, by 9% from code 0 to code 31
-at typ and slow and by 8% at fast, and the largest steps are those at the top of the code range. That
-growth is therefore not the switches'; its cause has not been traced. The sweep gave the same
-figures at all three corners when it was run again after the change to its reads described under
-the MSB transition (run hv_sweep2). In one
-``signoff sim`` at typ (schematic core, run hv_cycle_iq) the cycle bench read function 1 with 2 enable edges (trim code
-21) and the iq bench 16.93 nA at 1.1 V.
+The alternation is gone: the steps now rise smoothly with the code, by 9% from code 0 to code
+31 at typ and slow and by 8% at fast, and the largest steps are those at the top of the code
+range. That growth is therefore not the switches', and its cause has not been traced. The sweep
+gave the same figures at all three corners when it was run again after the change to its reads
+described under the MSB transition (run hv_sweep2). In one ``signoff sim`` at typ (schematic
+core, run hv_cycle_iq) the cycle bench read function 1 with 2 enable edges (trim code 21) and
+the iq bench 16.93 nA at 1.1 V.
 
 MSB transition over mismatch
 ----------------------------
@@ -390,7 +390,7 @@ The aim is missed, and sample 7 is not monotonic across the MSB. The MSB transit
 units from one side to the other, so its spread is the square root of 31 times a unit's. A
 one-off operating point of 64 units of each size on mismatch (tt, 27 C, seeds 3 and 7, not kept
 in the project) gave a unit current spread of 5.2% for the 0.15/48 um unit, 1.7% for 0.3/96 um
-and 0.9% for 0.6/192 um, so the narrow width dominates. The 5.2% predicts 2.3 mV for the MSB
+and 0.9% for 0.6/192 um, a faster fall than area alone gives. The 5.2% predicts 2.3 mV for the MSB
 step, below the 3.37 mV of the 16 samples, two of which lie far out. Units of 0.3/96 um would
 bring the estimate to about 0.8 mV, at four times the area of the trim column and of the
 reference's 31 P diodes, which must stay the same device. That change has not been made.
