@@ -960,3 +960,265 @@ In two of the 16 samples, three of the 35 trip-read transients stopped with 'tim
 small' as the Schmitt stage switched, as described above. The search bench now reruns such a
 read once with the step limited to 5 us and prints the number of reruns as ``reruns``. All three
 reruns finished, and a second stop, or a stop in the search itself, still voids the run.
+
+Cascode buffer and tester timing
+--------------------------------
+
+The cascode gates (XMCA and XMCB) sat on casc, the divider node three units above tap_hi. The
+stack carries about 50 pA at ss, 0 C, so charge put on that node stays for tens of milliseconds.
+There a te0 edge through 0.6 fF stepped casc by 5.2 mV and the tap difference by 0.16 mV with no
+decay in 40 ms, and the search at slow, which decided on a 20 ms clock, once landed three codes
+off (review finding 21).
+
+The cascode gates now take casc from a unity-gain amplifier, ``netlist/cascode_buffer.spice``,
+whose input is that same divider node (casc_tap in the core). The node stays where it was, three
+units above tap_hi, so the cascodes keep their level, and the divider now sees only the input
+device's gate. A strap edge or a cascode's charge on casc is returned by the amplifier within
+tens of microseconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Drain, gate, source
+     - Role
+   * - XMI
+     - sg13_lv_nmos 0.5/16 um
+     - d1, casc_tap, cb
+     - input
+   * - XMF
+     - sg13_lv_nmos 0.5/16 um
+     - casc, casc, cb
+     - feedback input
+   * - XMPD
+     - sg13_lv_pmos 0.5/16 um
+     - d1, d1, vsto
+     - mirror diode
+   * - XMPO
+     - sg13_lv_pmos 0.5/16 um
+     - casc, d1, vsto
+     - mirror output
+   * - XMT1, XMT2
+     - sg13_lv_nmos 0.15/64 um each, in series
+     - cb, nbias, tail and tail, nbias, vss
+     - half an N unit, 0.25 nA at typ
+
+We tried an NMOS source follower on a divider node first, biased by an N unit. Set at ss, 0 C for
+the old cascode level, it lifted casc by 76 mV at tt, 27 C and by 143 mV at ff, 70 C (0.85 V node),
+which left XMCA 20 mV of Vds, because the follower's Vgs moves with the NMOS threshold and the
+stack's units do not. In the amplifier, a 2/4 um pair left casc 23 mV high at ff, 70 C: XMF's Vds
+is its own Vgs, which a wide or short lv NMOS takes below 4 UT there. The long, narrow pair and
+mirror bring that to 7 to 8 mV. These were short study runs on the schematic, not kept as benches.
+
+``make cascode-buffer`` reads the amplifier in the core at code 16 in trim mode, from an operating
+point (checked against a transient at ss, 0 C) and an AC run. Its loop gain is H/(1 - H) for the
+closed-loop response H, since the output feeds the inverting input directly. Schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Node (V)
+     - Offset of casc (mV)
+     - Unity-gain frequency (kHz)
+     - Phase margin (degrees)
+   * - ss, 0 C
+     - 0.75, 1.0
+     - -0.9, +0.5
+     - 12.7, 13.9
+     - 73.9, 71.9
+   * - tt, 27 C
+     - 0.75, 1.0
+     - +0.3, +1.8
+     - 12.3, 13.7
+     - 74.1, 70.6
+   * - ff, 70 C
+     - 0.75, 1.0
+     - +8.4, +7.0
+     - 22.7, 25.9
+     - 75.7, 71.0
+
+Headroom from 100 ms transients at code 0 in trim mode (schematic): at 0.75 V, ss, 0 C, XMA has
+106.9 mV of Vds and XMCA 104.9 mV (107.6 and 104.0 mV with casc on the divider), against 100 mV. At
+1.0 V XMA reads 145, 173 and 206 mV and XMCA 199, 185 and 172 mV at slow, typ and fast, and at
+0.85 V, ff, 70 C XMCA keeps 117 mV. The lower tail device XMT2 sits at 20 to 28 mV, as the series
+units of the reference do.
+
+Settling
+~~~~~~~~
+
+``make settling`` follows the tester's procedure on the schematic: the node rises to vtest in 1 ms
+with trim_mode low and ties at code 0, so en is high, and trim_mode rises 20 ms later. That
+releases the hysteresis and sets the first trial (code 16). The criterion is the tap difference
+within 0.1 mV of its final value, read just before the first clock edge 250 ms later, and the
+time constant is taken from the last fall of the error from 0.4 to 0.1 mV. The same bench reads a
+power-up at code 31 in normal mode, as a trip read's hold sees it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - After trim_mode rises: 0.1 mV, time constant, five time constants (ms)
+     - After a 1 ms rise: 0.1 mV, time constant (ms)
+     - Decisions (ms)
+   * - ss, 0 C
+     - 47, 15.3, 77
+     - 18.7, 11.9
+     - 0.04 to 0.06
+   * - ss, 27 C
+     - 8.6, 2.6, 13
+     - 2.5, 1.6
+     - 0.03 to 0.11
+   * - tt, 27 C
+     - 0.64, 0.20, 1.0
+     - 0.02, 0.01
+     - 0.001 to 1.2
+   * - ff, 70 C
+     - 0.010, 0.003, 0.017
+     - 0.02, 0.01
+     - 0.005 to 0.02
+
+The five time constants are the figures for the datasheet. The tester now waits 80 ms after
+trim_mode rises, every trip read holds 60 ms before its ramp, and the clock is 5 ms. After a
+decision the comparator's swing moves the tap difference through the input pair's gates, by up to
+0.29 mV at ss, 0 C, and it is back within 0.02 mV 5 ms later. The slowest decision, 1.2 ms at
+typ, came where the last trial lay a small fraction of a step from vtest, so a late decision there
+costs at most one code. With 0.6 fF from te0 to casc, the buffered core's tap difference after
+every edge stays within 5 uV of the run without it, where with casc on the divider the same
+coupling moved it by 55 uV 1 ms after each te0 edge (ss, 0 C).
+
+Code sweep
+~~~~~~~~~~
+
+The code sweep still reads every code in one transient, but the node now stands still for 5 to
+7.5 ms at every code step and then rises at 2 mV/ms, so each trip is read from a settled code.
+Separate transients from 0 V for every code (10 ms hold, 1 mV/ms) gave the steps and ranges of the
+earlier rising sweep within 0.02 mV at typ once the buffer was in, took 10% longer, and twice
+stopped with 'timestep too small' at the reference's node pa, which voids a deck's run. Bit 0 no
+longer reads early at typ and slow: the steps that set it average 8.12 and 7.66 mV and those that
+clear it 7.84 and 7.48 mV. At fast they still differ (8.36 and 7.42 mV), from the thin-oxide
+switches' gate current, and the largest step stays 9.24 mV between codes 30 and 31.
+
+Whole circuit
+~~~~~~~~~~~~~
+
+One ``signoff sim`` of each bench at each corner with ``--schematic`` (the core as its netlist,
+the buffer with its estimated wire loads), nominal unless a row takes samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+   * - function, no_chatter
+     - 1, 2
+     - 1, 2
+     - 1, 2
+   * - search_code (codes)
+     - 0
+     - 0
+     - 1
+   * - trimmed_rise_trip, 16 samples (V)
+     - 0.9909 to 0.9981
+     -
+     -
+   * - held_rise_trip, 0 and 70 C (V)
+     - 0.997, 1.009
+     - 0.992, 1.005
+     - 1.002, 1.000
+   * - hysteresis (mV)
+     - 100.7
+     - 106.6
+     - 91.3
+   * - trim_step (mV, at most 9)
+     - 8.64
+     - 8.17
+     - **9.24**
+   * - trim_range_down, trim_range_up (mV)
+     - 124.4, 123.1
+     - 118.2, 116.6
+     - 122.4, 122.7
+   * - fall_response (us)
+     - 24.5
+     - 10.0
+     - 11.2
+   * - powerup_rail (mV), powerup_enable (V)
+     - 0.06, 0.007
+     - 0.03, 0.014
+     - 2.76, 0.006
+   * - bias_startup
+     - 1
+     - 1
+     - 1
+   * - gmin_invariance (mV)
+     - 0.0004
+     -
+     -
+   * - quiescent at 1.1 V (nA)
+     - 17.06
+     -
+     -
+   * - header_drop (mV at 0.95 V), header_leakage (nA)
+     -
+     - 10.8
+     - 32.6
+
+The quiescent current rose by 0.20 nA from 16.86 nA. With casc on the divider, the same fall
+bench on the same schematic reads 22.6, 2.5 and 10.5 us, so the buffer costs 2 us at typ and
+7.5 us at slow, where the divider node moved with the first stage's swing and the buffered one
+does not.
+
+Wall time of each run with ``-j 2`` on a machine shared by other jobs, in seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typ
+     - slow
+     - fast
+   * - search (16 samples at typ)
+     - 61 (509)
+     - 44
+     - 83
+   * - held
+     - 73
+     - 64
+     - 61
+   * - trimsweep
+     - 313
+     - 316
+     - 304
+   * - cycle
+     - 327
+     - 424
+     - 352
+   * - trips
+     - 87
+     - 103
+     - 95
+   * - powerup
+     - 236
+     - 306
+     - 323
+   * - fall
+     - 120
+     - 251
+     - 122
+   * - iq, untrimmed, header
+     - 51, 36, -
+     - -, -, 90
+     - -, -, 84
+
+The search's own transient is now 126 ms in place of 251 ms and each trip read 121 ms in place of
+181 ms. The code sweep at typ took 352 s with the node rising through each step and 313 s with
+the pauses. No whole ``signoff run`` was made with these changes.
+
+The drawn core does not hold the buffer yet. Until ``layout/core.tcl`` draws it and
+``layout/extract.toml`` lists ``netlist/cascode_buffer.spice``, ``make extract`` stops on the
+missing cascode_buffer subcircuit, so every figure above is from the schematic. The redrawn core
+must keep te0 and every other trim trace off casc_tap as it did off casc, since casc_tap is still a
+divider node.
