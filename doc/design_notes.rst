@@ -1168,8 +1168,7 @@ the buffer with its estimated wire loads), nominal unless a row takes samples:
 
 The quiescent current rose by 0.20 nA from 16.86 nA. With casc on the divider, the same fall
 bench on the same schematic reads 22.6, 2.5 and 10.5 us, so the buffer costs 2 us at typ and
-7.5 us at slow, where the divider node moved with the first stage's swing and the buffered one
-does not.
+7.5 us at slow. We have not traced where that time goes.
 
 Wall time of each run with ``-j 2`` on a machine shared by other jobs, in seconds:
 
@@ -1213,8 +1212,8 @@ Wall time of each run with ``-j 2`` on a machine shared by other jobs, in second
      - -, -, 90
      - -, -, 84
 
-The search's own transient is now 126 ms in place of 251 ms and each trip read 121 ms in place of
-181 ms. The code sweep at typ took 352 s with the node rising through each step and 313 s with
+The search's own transient is now 123.5 ms in place of 231 ms and each trip read 121 ms in place
+of 181 ms. The code sweep at typ took 352 s with the node rising through each step and 313 s with
 the pauses. No whole ``signoff run`` was made with these changes.
 
 The drawn core does not hold the buffer yet. Until ``layout/core.tcl`` draws it and
