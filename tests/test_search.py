@@ -263,6 +263,18 @@ class Deck(unittest.TestCase):
         self.assertEqual(len(rises), 5)
         self.assertAlmostEqual(rises[0], first)
 
+    def test_wait_and_read_hold_go_where_they_belong(self):
+        # The first clock edge follows trim_mode by the wait; every trip read ramps after the hold.
+        text = search.deck_text(self.template(), ROOT, self.SETTINGS, False, ["/blocks/core.spice"])
+        mode_time = search.RISE_S + search.ENTRY_HOLD_S
+        first_edge = search.seconds(mode_time + search.WAIT_S)
+        ramp_start = search.seconds(search.RISE_S + search.READ_HOLD_S)
+        self.assertIn(f"VMODE mode_source 0 PWL(0 0 {search.seconds(mode_time)} 0", text)
+        self.assertIn(f"\n+ {first_edge} 0\n", text)
+        self.assertIn(f"{ramp_start} {{node_start}} {{{ramp_start}+ramp_time}}", text)
+        self.assertIn(f"let stop = {ramp_start} + ramp", text)
+        self.assertNotEqual(search.WAIT_S, search.READ_HOLD_S)
+
     def test_unfilled_field_fails(self):
         with self.assertRaises(search.BenchError):
             search.fill("tran @STEP@ @STOP@", {"STEP": "1u"})
