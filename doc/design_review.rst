@@ -264,3 +264,15 @@ stand in signoff/pending with their figures.
      - The switches are sg13_hv_pmos with the source on the group's node and the gate at vss
        when closed; 16 units keep at least 0.18 V of drain headroom at a 0.75 V node at ss, 0 C.
      - make trim-switches; trim_range_down at slow
+   * - 32
+     - Search at slow read an unsettled divider: the cascode gates hung on a divider node, so a
+       te0 edge through 0.6 fF stepped it by 5.2 mV for tens of milliseconds, and the search
+       decided 160 to 240 ms after power-up on a 20 ms clock while the tap difference still
+       drifted.
+     - major
+     - A unity-gain buffer on half an N unit copies the divider node onto the cascode gates;
+       the strap lines keep under 0.011 fF to every divider node in the drawn core; the tester
+       waits 80 ms after trim_mode rises (five tap time constants at ss, 0 C) and clocks at
+       5 ms; the code sweep holds the node still at every code step (design notes, cascode
+       buffer and settled search; core layout).
+     - search_code at every corner on the extracted core; make settling; make cascode-buffer
