@@ -97,12 +97,16 @@ On a fresh machine of this kind (ngspice 45, Verilator, Yosys, Icarus and the IH
 |---|---|
 | `make cycle` | builds the logic, runs the power-good cycle at typical and writes `build/cycle.png` |
 | `make test` | the project's own tests: the netlist generator, the d_cosim search against a behavioural comparator, the kit cells at transistor level, the benches' measurement code and the finger merge |
-| `make layout` | draws the core (pair, divider and trim array) with Magic into `build/layout/core.mag` and `core.gds` |
+| `make layout` | draws the core (pair, divider, cascode buffer and trim array) with Magic into `build/layout/core.mag` and `core.gds` |
 | `make layout-png` | draws the core and redraws its picture, `doc/core_layout.png` |
 | `make extract` | extracts the drawn core with `signoff extract` and merges each device's fingers into `build/extracted/core_merged.spice`, the netlist that both sign-off configurations simulate |
 | `make divider-screen`, `make divider-study` | the divider's screen from single-device curves and its study deck at ss, tt and ff (not in CI) |
 | `make fast-rise` | the divider's trip on a 10 V/ms rise against its static trip at the three processes (not in CI) |
 | `make powerup-samples` | the power-up bench at slow on eight mismatch samples (not in CI) |
+| `make settling` | the tap difference after power-up and after trim-mode entry, with the search's decisions, at ss 0 C, tt 27 C, ff 70 C and ss 27 C: the tester's wait (not in CI) |
+| `make cascode-buffer` | the cascode buffer's offset, loop gain and phase margin at the three corners (not in CI) |
+| `make trim-switches` | the steering switches' group currents at a 0.75 V node and their leakage, at ss 0 C, tt 27 C and ff 70 C (not in CI) |
+| `make msb-sigma` | the MSB transition's step over 16 mismatch samples at typical (not in CI, about 25 minutes on two cores) |
 | `make crossings` | runs `crossings/crossings.toml`: process against temperature, a 0.75 V node and passives, outside the locked corners (not in CI) |
 
 `make bench-NAME CORNER=typ` runs one bench at one corner while designing (NAME is one of cycle,
