@@ -30,55 +30,55 @@ vsto ─┬─────────────┬─────────
 
 ## Results
 
-Figures of the whole `signoff run signoff/hanto.toml` in the CI runs of commits 2a7e987 and
-4cfe2b1 (fresh clones, empty HOME), which differ only in the pending list, with the core (pair, divider and
-trim array) extracted from its layout, fingers merged, and the other blocks as schematics. typ
-is tt 27 C, slow ss 0 C with wcs passives, fast ff 70 C with bcs passives; every trimmed bench
-trims at 27 C at its corner's process and then measures at the corner's temperature, and the code
-sweep rows are read at 27 C. The worst value over the samples and conditions of each row is
-given; `signoff/pending` holds the reason for every miss. A dash means that the run gave no value
-there. signoff's own table labels these rows "on the schematic"; the decks' cells.spice shows the
-core as the merged extraction.
+Figures of the whole `signoff run signoff/hanto.toml` in the CI run of commit 83ec953 (fresh
+clone, empty HOME), with the core (pair, divider, cascode buffer and trim array) extracted from
+its layout, fingers merged, and the other blocks as schematics. typ is tt 27 C, slow ss 0 C with
+wcs passives, fast ff 70 C with bcs passives; every trimmed bench trims at 27 C at its corner's
+process and then measures at the corner's temperature, and the code sweep rows are read at
+27 C. The worst value over the samples and conditions of each row is given; `signoff/pending`
+holds the reason for every miss. signoff's own table labels these rows "on the schematic"; the
+decks' cells.spice shows the core as the merged extraction.
 
 | Row | Limit | typ | slow | fast | Verdict |
 |---|---|---|---|---|---|
 | function_typical, function (cycle ok) | 1 | 1 | 1 | 1 | met |
 | no_chatter (en edges) | 2 | 2 | 2 | 2 | met |
-| trimmed_rise_trip (V, 16 samples) | 0.985 to 1.015 | 0.9905 to 0.9994 | | | met |
-| search_code (codes) | at most 1 | 1 | 0 | 1 | met |
-| held_rise_trip (V, 0 and 70 C) | 0.940 to 1.060 | 0.990, 1.000 | 0.994, 1.005 | 1.002, 1.000 | met |
-| trim_step (mV) | at most 9 | 8.73 | 8.19 | 9.24 | missed at fast |
-| trim_range_down (mV) | at least 110 | 124.7 | 118.5 | 122.6 | met |
-| trim_range_up (mV) | at least 110 | 123.3 | 116.9 | 122.8 | met |
-| hysteresis (mV) | 70 to 130 | 101.8 | 103.2 | 91.6 | met |
-| gmin_invariance (mV) | at most 1 | - | 0.003 | 0.000 | no value at typ (timestep stop at pa) |
-| untrimmed_sigma (V, 16 samples) | reported | - | | | no value (2 samples stopped) |
-| fall_response (us) | at most 30 | 54.7 | 41.8 | 21.2 | missed at typ, slow |
+| trimmed_rise_trip (V, 16 samples) | 0.985 to 1.015 | 0.9899 to 0.9977 | | | met |
+| search_code (codes) | at most 1 | 0 | 0 | 1 | met |
+| held_rise_trip (V, 0 and 70 C) | 0.940 to 1.060 | 0.997, 1.009 | 0.994, 1.005 | 1.002, 1.000 | met |
+| trim_step (mV) | at most 9 | 8.40 | 8.01 | 8.24 | met |
+| trim_range_down (mV) | at least 110 | 124.6 | 118.2 | 122.6 | met |
+| trim_range_up (mV) | at least 110 | 122.3 | 116.0 | 119.8 | met |
+| hysteresis (mV) | 70 to 130 | 101.2 | 103.3 | 91.3 | met |
+| gmin_invariance (mV) | at most 1 | 0.000 | 0.003 | 0.000 | met |
+| untrimmed_sigma (V, 16 samples) | reported | 0.0265 | | | reported |
+| fall_response (us) | at most 30 | 41.6 | 16.8 | 16.8 | missed at typ |
 | powerup_rail (mV, both ramps) | at most 50 | 0.06 | 0.03 | 2.76 | met |
 | powerup_enable (V, both ramps) | at most 0.1 | 0.007 | 0.014 | 0.006 | met |
 | bias_startup | 1 | 1 | 1 | 1 | met |
-| quiescent (nA at 1.1 V) | at most 20 | 16.86 | | | met |
+| quiescent (nA at 1.1 V) | at most 20 | 16.99 | | | met |
 | header_leakage (nA) | at most 200 | | | 32.6 | stretch, met |
 | header_drop (mV at 0.95 V) | at most 20 | | 10.77 | | stretch, met |
 | model_agreement, logic rows | | | | | not built |
 
-The divider holds the trip trimmed at 27 C within -10 and +6 mV of 1.000 V from 0 to 70 C at
-every process, against +-60 mV, where the equal-unit divider read 0.907 to 1.134 V. On the
-schematic core the untrimmed sigma was 24.7 mV over 16 samples and gmin_invariance 0.0004 mV
-(`signoff sim`, typ). The planted circuit fault (hysteresis switch on the wrong polarity) is still
-not caught: the faulted trips bench reads -3.0 mV of hysteresis at slow, but its transients at typ
-and fast run on for tens of minutes, and it stands in `signoff/pending`. The planted layout fault
-(swapped taps) fails LVS as it must.
+The divider holds the trip trimmed at 27 C within -7 and +9 mV of 1.000 V from 0 to 70 C at
+every process, against +-60 mV. The trim steps no longer alternate with bit 0 since the steering
+switches are thick-oxide PMOS. The search settles on an 80 ms wait and a 5 ms clock, with the
+cascode gates driven by their own buffer. The fall response misses at typ without a limit on the
+first stage's swing; the clamp for it is not yet in the core. The MSB transition's spread,
+measured outside CI on the schematic (`make msb-sigma`), is 3.37 mV at one sigma against 2.5 mV.
+The planted circuit fault (hysteresis switch on the wrong polarity) is still not caught: its
+trips runs do not end within the bench's 10-minute limit, and it stands in `signoff/pending`.
+The planted layout fault (swapped taps) fails LVS as it must.
 
-In the CI run of 4cfe2b1 (8 cores, empty HOME) core.toml took about 7 minutes and the hanto
-rows 16 minutes. The planted hysteresis fault then reruns the trips bench, whose faulted
-transients at typ and fast run on towards signoff's 30-minute limit, so the whole run takes close
-to an hour, over the 30 minutes aimed at.
+The CI run of 83ec953 took 40 minutes on 8 cores, with two other ngspice jobs sharing them;
+core.toml took about 6 minutes, the hanto rows 24 and the planted hysteresis fault 10, against
+the 30 minutes aimed at.
 
 `signoff run signoff/core.toml` on the drawn core alone, in the same CI run: KLayout DRC with no
-violation, netgen LVS matched (96 devices and 13 ports, parallel fingers merged), and
-trimmed_rise_trip_extracted 0.9905 to 0.9994 V on 16 mismatch samples at typ, SIGNOFF PASS. The
-cell is 186.8 by 268.8 um, taller than the plan's 200 um because the divider's narrow units hold
+violation, netgen LVS matched (103 devices and 13 ports, parallel fingers merged), and
+trimmed_rise_trip_extracted 0.9899 to 0.9977 V on 16 mismatch samples at typ, SIGNOFF PASS. The
+cell is 189.2 by 284.0 um, taller than the plan's 200 um because the divider's narrow units hold
 1122 fingers each.
 
 ![Core layout](doc/core_layout.png)
