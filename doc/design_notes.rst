@@ -1516,8 +1516,25 @@ The search's own transient is now 123.5 ms in place of 231 ms and each trip read
 of 181 ms. The code sweep at typ took 352 s with the node rising through each step and 313 s with
 the pauses. No whole ``signoff run`` was made with these changes.
 
-The drawn core does not hold the buffer yet. Until ``layout/core.tcl`` draws it and
-``layout/extract.toml`` lists ``netlist/cascode_buffer.spice``, ``make extract`` stops on the
-missing cascode_buffer subcircuit, so every figure above is from the schematic. The redrawn core
-must keep te0 and every other trim trace off casc_tap as it did off casc, since casc_tap is still a
-divider node.
+Every figure above is from the schematic. The core has since been redrawn with the buffer, the
+thick-oxide switches and XCSA, with every strap line under 0.011 fF to a divider node (core
+layout, above).
+
+With the core extracted
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of 83ec953 (fresh clone, the whole ``signoff run`` on the redrawn core, fingers merged)
+read:
+
+- search_code 0, 0 and 1 at typ, slow and fast, with the trimmed trip at 0.9899 to 0.9977 V over
+  16 samples at typ;
+- trim_step 8.40, 8.01 and 8.24 mV, ranges 118.2 to 124.6 mV down and 116.0 to 122.3 mV up;
+- held trip 0.997 and 1.009 V at typ, 0.994 and 1.005 V at slow, 1.002 and 1.000 V at fast (0 and
+  70 C);
+- hysteresis 101.2, 103.3 and 91.3 mV, quiescent 16.99 nA at typ;
+- fall_response 41.6 us at typ, 16.8 us at slow and at fast. Before the buffer and XCSA the same
+  bench read 54.7, 41.8 and 21.2 us on the extracted core. typ still misses, since nothing limits
+  fo's swing yet (fall response).
+
+The untrimmed bench with its 2 us step limit ran through at every corner and on all 16 samples
+(gmin shift at most 0.003 mV, untrimmed sigma 26.5 mV). No other bench of that run stopped.
