@@ -1537,4 +1537,7 @@ read:
   fo's swing yet (fall response).
 
 The untrimmed bench with its 2 us step limit ran through at every corner and on all 16 samples
-(gmin shift at most 0.003 mV, untrimmed sigma 26.5 mV). No other bench of that run stopped.
+(gmin shift at most 0.003 mV, untrimmed sigma 26.5 mV). The search bench still stopped once with
+'timestep too small' (cause unrecorded, 0.09 to 0.10 s in) in 5 of its 16 samples at typ; each of
+those read attempts was rerun with a 5 us step limit, as the bench does, and every sample gave a
+value.
