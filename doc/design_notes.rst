@@ -152,6 +152,49 @@ the Schmitt stage 14 us later. The extracted sb (70 fF) and cs (46 fF) nodes, wh
 3 fF of wiring, are the largest loads the first stage now sees, and the row is open at typ and
 slow.
 
+With the cascode buffer and XCSA balancing sa against sb, the redrawn core read 41.6 us at typ and
+16.8 us at slow and at fast (CI run of 83ec953), without anything that limits fo's swing.
+
+Fourth attempt, at the swing itself, sized on the schematic and not yet in the core. While en is
+high, a weak PMOS channel joins fo to md. It carries nothing at fo = md, so the falling trip keeps
+its place, and its current grows e-fold for every UT that fo rises above md. Its gate comes from a
+replica of the mirror diode fed by one N unit, so the clamp level follows md over process and
+temperature, and a thick-oxide NMOS switches the replica's sink with en (a thin-oxide one leaked
+3 nA at ff, 70 C with its gate low and kept the clamp on through a trim trial). The devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind and size
+     - Drain, gate, source, body
+   * - XMC
+     - sg13_lv_pmos 0.5/2 um
+     - md, clamp, fo, vsto
+   * - XMRD
+     - sg13_lv_pmos 0.5/4 um
+     - replica, replica, vsto, vsto
+   * - XMRC
+     - sg13_lv_pmos 14/2 um in 28 fingers
+     - clamp, clamp, replica, vsto
+   * - XMRS
+     - sg13_lv_nmos 0.15/64 um (N unit)
+     - clamp, nbias, sink, vss
+   * - XMRE
+     - sg13_hv_nmos 0.3/0.45 um
+     - sink, en, vss, vss
+
+On the schematic (``signoff sim --schematic``, before the core was redrawn) fo then sat 78 to
+80 mV above its switching level at the top of the fall at every corner, against 132 to 294 mV
+without the clamp. Hysteresis read 96.0, 104.1 and 81.7 mV and iq 17.46 nA. fall_response read
+13.9 us at typ and 11.3 us at fast, but -14.5 us at slow: with en high at ss, 0 C the taps reach
+the pair's balance 32 mV of node before the static falling threshold (25 mV on the earlier
+extraction), which fo's slow slew used to hide, so the gate now moves before the crossing. A hand
+estimate on the earlier extraction with the clamp added read 38.7, 13.9 and 19.7 us. Three times
+weaker or twice as strong a clamp, or a second stage two to three times stronger, moved typ by
+under 3 us. The early crossing at slow belongs to the en-coupled capacitor's ratio at that corner,
+so the clamp waits for that to be resized on the redrawn core's extraction.
+
 Trim step over process
 ----------------------
 
