@@ -128,6 +128,25 @@ cycle: $(LOGIC_BUILD)/trim_sar_cosim.so $(LAYOUT_CORE)
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plot_cycle.py build/signoff/hanto.sim.cycle/spec/cycle/typ -o build/cycle.png
 
+# CORNER DECKS
+# $(call corner_decks,FOLDER,DECK,CORNERS,ERRORS,LINES): each corner is process:temp:passives. The
+# deck's models, passives and .temp are set for it, it runs in build/FOLDER, a log line matching
+# ERRORS fails the target, and the lines matching LINES are printed.
+define corner_decks
+	mkdir -p build/$(1)
+	cp tests/cases/.spiceinit build/$(1)/
+	for corner in $(3); do \
+		process=$${corner%%:*}; rest=$${corner#*:}; temp=$${rest%%:*}; passives=$${rest#*:}; \
+		run=$${process}_$$temp; \
+		sed -e "s/mos_tt/mos_$$process/g" -e "s/cap_typ/cap_$$passives/" -e "s/^\.temp 27/.temp $$temp/" \
+			-e "s#\.\./netlist/#$(CURDIR)/netlist/#" -e "s#\.\./build/#$(CURDIR)/build/#" \
+			bench/$(2) > build/$(1)/$$run.sp; \
+		(cd build/$(1) && $(NGSPICE) -b $$run.sp > $$run.log 2>&1) || { cat build/$(1)/$$run.log; exit 1; }; \
+		if grep -qi "$(4)" build/$(1)/$$run.log; then cat build/$(1)/$$run.log; exit 1; fi; \
+		echo "$$process, $$temp C:"; grep "$(5)" build/$(1)/$$run.log; \
+	done
+endef
+
 # DIVIDER RECORDS
 # The divider's screen, its study deck and its fast-rise check at the three processes, outside CI.
 .PHONY: divider-screen divider-study fast-rise
@@ -138,16 +157,7 @@ divider-study:
 	$(PYTHON) bench/divider_study.py
 
 fast-rise:
-	mkdir -p build/fast_rise
-	cp tests/cases/.spiceinit build/fast_rise/
-	for corner in ss:wcs tt:typ ff:bcs; do \
-		process=$${corner%%:*}; passives=$${corner##*:}; \
-		sed -e "s/mos_tt/mos_$$process/g" -e "s/cap_typ/cap_$$passives/" -e "s#\.\./netlist/#$(CURDIR)/netlist/#" \
-			bench/fast_rise.sp > build/fast_rise/$$process.sp; \
-		(cd build/fast_rise && $(NGSPICE) -b $$process.sp > $$process.log 2>&1) || { cat build/fast_rise/$$process.log; exit 1; }; \
-		if grep -qi "error\|too small" build/fast_rise/$$process.log; then cat build/fast_rise/$$process.log; exit 1; fi; \
-		echo "$$process:"; grep "^code\|^temp" build/fast_rise/$$process.log; \
-	done
+	$(call corner_decks,fast_rise,fast_rise.sp,ss:27:wcs tt:27:typ ff:27:bcs,error\|too small,^code\|^temp)
 
 # TAP SETTLING AND CASCODE BUFFER
 # The tap difference after power-up and after trim-mode entry, with the search's decisions, at ss
@@ -158,49 +168,17 @@ SETTLING_CORNERS := ss:0:wcs tt:27:typ ff:70:bcs ss:27:wcs
 BUFFER_CORNERS := ss:0:wcs tt:27:typ ff:70:bcs
 
 settling: $(LOGIC_BUILD)/trim_sar_cosim.so
-	mkdir -p build/settling
-	cp tests/cases/.spiceinit build/settling/
-	for corner in $(SETTLING_CORNERS); do \
-		process=$${corner%%:*}; rest=$${corner#*:}; temp=$${rest%%:*}; passives=$${rest#*:}; \
-		sed -e "s/mos_tt/mos_$$process/g" -e "s/cap_typ/cap_$$passives/" -e "s/^\.temp 27/.temp $$temp/" \
-			-e "s#\.\./netlist/#$(CURDIR)/netlist/#" -e "s#\.\./build/#$(CURDIR)/build/#" \
-			bench/settling.sp > build/settling/$${process}_$$temp.sp; \
-		(cd build/settling && $(NGSPICE) -b $${process}_$$temp.sp > $${process}_$$temp.log 2>&1) \
-			|| { cat build/settling/$${process}_$$temp.log; exit 1; }; \
-		if grep -qi "error\|too small" build/settling/$${process}_$$temp.log; then \
-			cat build/settling/$${process}_$$temp.log; exit 1; fi; \
-		echo "$$process, $$temp C:"; grep "^powerup\|^entry\|^edge\|^search" build/settling/$${process}_$$temp.log; \
-	done
+	$(call corner_decks,settling,settling.sp,$(SETTLING_CORNERS),error\|too small,^powerup\|^entry\|^edge\|^search)
 
 cascode-buffer:
-	mkdir -p build/cascode_buffer
-	cp tests/cases/.spiceinit build/cascode_buffer/
-	for corner in $(BUFFER_CORNERS); do \
-		process=$${corner%%:*}; rest=$${corner#*:}; temp=$${rest%%:*}; passives=$${rest#*:}; \
-		sed -e "s/mos_tt/mos_$$process/g" -e "s/cap_typ/cap_$$passives/" -e "s/^\.temp 27/.temp $$temp/" \
-			-e "s#\.\./netlist/#$(CURDIR)/netlist/#" bench/cascode_buffer.sp > build/cascode_buffer/$$process.sp; \
-		(cd build/cascode_buffer && $(NGSPICE) -b $$process.sp > $$process.log 2>&1) \
-			|| { cat build/cascode_buffer/$$process.log; exit 1; }; \
-		if grep -qi "^error\|too small\|failed!" build/cascode_buffer/$$process.log; then \
-			cat build/cascode_buffer/$$process.log; exit 1; fi; \
-		echo "$$process, $$temp C:"; grep "^node" build/cascode_buffer/$$process.log; \
-	done
+	$(call corner_decks,cascode_buffer,cascode_buffer.sp,$(BUFFER_CORNERS),^error\|too small\|failed!,^node)
 
 # TRIM ARRAY RECORDS
 # The steering switches' group currents at a 0.75 V node and their leakage, at ss 0 C, tt 27 C and
 # ff 70 C; then the MSB transition's spread on 16 mismatch samples at typical. Neither is in CI.
 .PHONY: trim-switches msb-sigma
 trim-switches:
-	mkdir -p build/trim_switches
-	cp tests/cases/.spiceinit build/trim_switches/
-	for corner in ss:0:wcs tt:27:typ ff:70:bcs; do \
-		process=$${corner%%:*}; rest=$${corner#*:}; temp=$${rest%%:*}; passives=$${rest#*:}; \
-		sed -e "s/mos_tt/mos_$$process/g" -e "s/cap_typ/cap_$$passives/" -e "s/^\.temp 27/.temp $$temp/" \
-			-e "s#\.\./netlist/#$(CURDIR)/netlist/#" bench/trim_switches.sp > build/trim_switches/$$process.sp; \
-		(cd build/trim_switches && $(NGSPICE) -b $$process.sp > $$process.log 2>&1) || { cat build/trim_switches/$$process.log; exit 1; }; \
-		if grep -qi "^error\|too small\|not available" build/trim_switches/$$process.log; then cat build/trim_switches/$$process.log; exit 1; fi; \
-		echo "$$process, $$temp C:"; grep "^node\|^all\|^switches\|^  closed\|^  open\|^  both" build/trim_switches/$$process.log; \
-	done
+	$(call corner_decks,trim_switches,trim_switches.sp,ss:0:wcs tt:27:typ ff:70:bcs,^error\|too small\|not available,^node\|^all\|^switches\|^  closed\|^  open\|^  both)
 
 msb-sigma:
 	signoff sim bench/msb_sigma.toml msb --schematic -j 2 --out build/signoff/msb_sigma

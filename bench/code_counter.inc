@@ -3,10 +3,10 @@
 * outputs drive the straps at the node's level through 1 kOhm, with 1 ms edges. For 5 to 7.5 ms
 * from each step (longer when more bits change) the node stands still and the counter ignores
 * above, so every code is held at a still node until the strap edge and the comparator's swing
-* have settled, and is then read on a 2 mV/ms rise. The pause is a node charged while any strap moves and let down
-* through 1.5 ms. A sweep whose node kept rising through each step read the codes with bit 0 set
-* early while strap edges left charge on the divider through casc (design notes, trim sweep
-* readings).
+* have settled, and is then read on a 2 mV/ms rise. The pause is a node charged while any strap
+* moves and let down through 1.5 ms. A sweep whose node kept rising through each step read the
+* codes with bit 0 set early while strap edges left charge on the divider through casc (design
+* notes, trim sweep readings).
 BHOLD 0 hold I = 1e-9*(abs(ddt(v(c4))) + abs(ddt(v(c3))) + abs(ddt(v(c2))) + abs(ddt(v(c1))) + abs(ddt(v(c0))))
 CHOLD hold 0 1n
 RHOLD hold 0 1.5meg

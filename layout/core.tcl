@@ -1,7 +1,7 @@
 # SIZES
 # From netlist/pair.spice, netlist/divider.spice, netlist/cascode_buffer.spice and
-# netlist/trim_array.spice. Widths are per
-# finger or unit, so a netlist w with ng fingers is w/ng here.
+# netlist/trim_array.spice. Widths are per finger or unit, so a netlist w with ng fingers is w/ng
+# here.
 set input_unit     {w 2 l 4}          ;# XMA, and each finger of XMB (w=54u ng=27)
 set input_fingers  27
 set tail_unit      {w 0.15 l 64}      ;# XMT1 to XMT7
@@ -416,10 +416,11 @@ proc tail_column {} {
 # Every divider band gets the same channel, so the bands keep one pitch, and the taps and casc
 # have a spare track beside them.
 set divider_tracks {tap_lo - tap_hi - casc_tap - *}
+set switch_band [list row [trim_row] {sa - * - sb}]
 set bands [list \
     [list column [trim_column] pbias vsto] \
     [list column [tail_column] nbias vss] \
-    [list row [trim_row] {sa - * - sb}] \
+    $switch_band \
     [list row [input_row] {cs - sa - vss tap_lo tap_hi - sb}] \
     [list row [stage_row] {md - fo - cmp - vss *}] \
     [list row [buffer_row] {casc_tap - d1 - casc - *}] \
@@ -811,7 +812,7 @@ foreach band $bands {
     } else {
         set y [draw_column [lindex $band 1] [lindex $band 2] [lindex $band 3] $y]
     }
-    if {[dict get [lindex $band 1 0] name] eq "XSA4"} { set trim_top $y }
+    if {$band eq $switch_band} { set trim_top $y }
 }
 set band_top $y
 # The capacitors start above the trim row, so no divider trunk runs down beside the te trunks.
