@@ -74,6 +74,8 @@ The planted layout fault (swapped taps) fails LVS as it must.
 The CI run of 83ec953 took 40 minutes on 8 cores, with two other ngspice jobs sharing them;
 core.toml took about 6 minutes, the hanto rows 24 and the planted hysteresis fault 10, against
 the 30 minutes aimed at.
+The CI run of c578943, after a clean-up of the Makefile and the layout script that left the GDS
+unchanged, gave the same figures in 36 minutes.
 
 `signoff run signoff/core.toml` on the drawn core alone, in the same CI run: KLayout DRC with no
 violation, netgen LVS matched (103 devices and 13 ports, parallel fingers merged), and
