@@ -276,3 +276,9 @@ stand in signoff/pending with their figures.
        5 ms; the code sweep holds the node still at every code step (design notes, cascode
        buffer and settled search; core layout).
      - search_code at every corner on the extracted core; make settling; make cascode-buffer
+   * - 33
+     - Fall at slow from just above the rising trip: the first stage decides later than on the
+       fall bench, which starts every fall at 1.2 V.
+     - blocker
+     - Open with 15: the swing is not limited.
+     - no bench yet

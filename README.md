@@ -52,7 +52,7 @@ decks' cells.spice shows the core as the merged extraction.
 | hysteresis (mV) | 70 to 130 | 101.2 | 103.3 | 91.3 | met |
 | gmin_invariance (mV) | at most 1 | 0.000 | 0.003 | 0.000 | met |
 | untrimmed_sigma (V, 16 samples) | reported | 0.0265 | | | reported |
-| fall_response (us) | at most 30 | 41.6 | 16.8 | 16.8 | missed at typ |
+| fall_response (us) | at most 30 | 41.6 | 16.8 from 1.2 V | 16.8 from 1.2 V | missed at typ, and at slow from a fall that starts just above the rising trip |
 | powerup_rail (mV, both ramps) | at most 50 | 0.06 | 0.03 | 2.76 | met |
 | powerup_enable (V, both ramps) | at most 0.1 | 0.007 | 0.014 | 0.006 | met |
 | bias_startup | 1 | 1 | 1 | 1 | met |
@@ -61,15 +61,15 @@ decks' cells.spice shows the core as the merged extraction.
 | header_drop (mV at 0.95 V) | at most 20 | | 10.77 | | stretch, met |
 | model_agreement, logic rows | | | | | not built |
 
-The divider holds the trip trimmed at 27 C within -7 and +9 mV of 1.000 V from 0 to 70 C at
-every process, against +-60 mV. The trim steps no longer alternate with bit 0 since the steering
-switches are thick-oxide PMOS. The search settles on an 80 ms wait and a 5 ms clock, with the
-cascode gates driven by their own buffer. The fall response misses at typ without a limit on the
-first stage's swing; the clamp for it is not yet in the core. The MSB transition's spread,
-measured outside CI on the schematic (`make msb-sigma`), is 3.37 mV at one sigma against 2.5 mV.
-The planted circuit fault (hysteresis switch on the wrong polarity) is still not caught: its
-trips runs do not end within the bench's 10-minute limit, and it stands in `signoff/pending`.
-The planted layout fault (swapped taps) fails LVS as it must.
+The divider holds the trip trimmed at 27 C within -7 and +9 mV of 1.000 V from 0 to 70 C at every
+process, against +-60 mV. The trim steps no longer alternate with bit 0 since the steering switches
+are thick-oxide PMOS. The search settles on an 80 ms wait and a 5 ms clock, with the cascode gates
+driven by their own buffer. The fall response misses at typ, and at slow when the fall starts just
+above the rising trip, without a limit on the first stage's swing; the clamp for it is not yet in
+the core. The MSB transition's spread, measured outside CI on the schematic (`make msb-sigma`), is
+3.37 mV at one sigma against 2.5 mV. The planted circuit fault (hysteresis switch on the wrong
+polarity) is still not caught: its trips runs do not end within the bench's 10-minute limit, and it
+stands in `signoff/pending`. The planted layout fault (swapped taps) fails LVS as it must.
 
 The CI run of 83ec953 took 40 minutes on 8 cores, with two other ngspice jobs sharing them;
 core.toml took about 6 minutes, the hanto rows 24 and the planted hysteresis fault 10, against
